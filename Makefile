@@ -1,0 +1,63 @@
+CORNER ?= tt
+CODE ?= 8
+WIDTH ?= 10
+JOBS ?= 4
+COUNTS ?=
+
+BASE_PYTHON ?= /usr/bin/python3
+PYTHON := .venv/bin/python
+CONFIG := signoff/scuwa.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all tx testmode trim tables fit-k sweep plot test pytest signoff clean
+
+all: test
+
+$(PYTHON): requirements.txt
+	$(BASE_PYTHON) -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $(PYTHON)
+
+# whole transmitter from the trigger pin to 50 ohm
+tx: $(PYTHON)
+	$(SIM) tx --corner $(CORNER) --at code=$(CODE) | $(PYTHON) scripts/show_tx.py --width $(WIDTH)
+
+# ring frequency in test mode
+testmode: $(PYTHON)
+	$(SIM) testmode --corner $(CORNER) --at code=$(CODE)
+
+# production trim on the transistor ring, or from tester counts in COUNTS
+trim: $(PYTHON)
+ifeq ($(COUNTS),)
+	$(SIM) trim --corner $(CORNER)
+else
+	$(PYTHON) scripts/trim_counts.py $(COUNTS)
+endif
+
+tables: $(PYTHON)
+	$(PYTHON) scripts/tables.py -j $(JOBS)
+
+# ratio of centre to ring frequency at tt, written to tables/k_ratio.txt
+fit-k: $(PYTHON)
+	$(PYTHON) scripts/fit_k.py
+
+# delay block and ring at the code extremes, for the records in doc/design_notes.md
+sweep: $(PYTHON)
+	$(SIM) delay_block --corner tt,ss,ss_hot,ff
+	for code in 0 15; do for corner in ss ff; do $(SIM) testmode --corner $$corner --at code=$$code; done; done
+
+# pulse and spectrum at tt from the last sign-off run
+plot: $(PYTHON)
+	$(PYTHON) scripts/plot_pulse.py build/signoff/scuwa/spec/tx/tt --out doc/pulse_tt.png
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(PYTHON)
+	signoff run $(CONFIG)
+
+test: pytest
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,106 @@
+scuwa delay_block: tau at codes 0, 8 and 15 and supply sensitivity
+
+.param supply={vdd}
+.param code=8
+.param tb0={code-2*floor(code/2)}
+.param tb1={floor(code/2)-2*floor(code/4)}
+.param tb2={floor(code/4)-2*floor(code/8)}
+.param tb3={floor(code/8)-2*floor(code/16)}
+
+vsupply vdd 0 {supply}
+
+* code bits and complements, as the trigger block buffers them
+vt0 tune0 0 {tb0*supply}
+vt1 tune1 0 {tb1*supply}
+vt2 tune2 0 {tb2*supply}
+vt3 tune3 0 {tb3*supply}
+vb0 tune0_b 0 {(1-tb0)*supply}
+vb1 tune1_b 0 {(1-tb1)*supply}
+vb2 tune2_b 0 {(1-tb2)*supply}
+vb3 tune3_b 0 {(1-tb3)*supply}
+
+* edge source, buffer and a lead-in block so that block 1 sees an rc edge
+vedge edge_src 0 pulse(0 {supply} 0.2n 100p 100p 2.5n 5n)
+xbuf edge_src 0 0 vdd vdd edge sky130_fd_sc_hd__buf_4
+xlead edge lead_tap n0 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0 delay_block
+clead_tap lead_tap 0 6f
+
+* chain with its real tap loads and a copy of block 1 as the end load
+.include ../spice/delay_chain.spice
+xchain n0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 n10 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0 delay_chain
+xcomb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 slot0 slot1 slot2 slot3 slot4 vdd 0 combiner
+xend n10 end_tap end_node tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0 delay_block
+cslot0 slot0 0 8f
+cslot1 slot1 0 8f
+cslot2 slot2 0 8f
+cslot3 slot3 0 8f
+cslot4 slot4 0 8f
+
+.control
+set num_threads=1
+save v(tap2) v(tap8) v(tap3) v(tap4) v(vdd)
+
+* tau is the mean stage delay from tap 2 to tap 8 over both edges
+define taustage(a, b) (a + b) / 12
+
+let tau = vector(4)
+let skew = vector(4)
+let index = 0
+foreach code 0 1 8 15
+  alterparam code = $code
+  reset
+  tran 1p 5.2n
+  let half = v(vdd)[0] / 2
+  meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
+  meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
+  meas tran fall_start when v(tap2)=$&half cross=1 td=2.7n
+  meas tran fall_end when v(tap8)=$&half cross=1 td=2.7n
+  meas tran odd_start when v(tap3)=$&half cross=1 td=0.2n
+  meas tran odd_end when v(tap4)=$&half cross=1 td=0.2n
+  let tau[index] = 1e12 * taustage(rise_end - rise_start, fall_end - fall_start)
+  let skew[index] = 1e12 * (odd_end - odd_start) - tau[index]
+  let index = index + 1
+end
+let tau0_ps = tau[0]
+let tau8_ps = tau[2]
+let tau15_ps = tau[3]
+let step0_pct = 100 * (tau[1] - tau[0]) / tau[0]
+let skew8_ps = skew[2]
+let range_ratio = tau[3] / tau[0]
+print tau0_ps tau8_ps tau15_ps step0_pct skew8_ps range_ratio
+
+* supply sensitivity from 1.7 to 1.9 V, against the mean of both ends
+setplot const
+let sens = vector(3)
+let slow = vector(3)
+let index = 0
+foreach code 0 8 15
+  alterparam code = $code
+  alterparam supply = 1.7
+  reset
+  tran 1p 5.2n
+  let half = v(vdd)[0] / 2
+  meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
+  meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
+  meas tran fall_start when v(tap2)=$&half cross=1 td=2.7n
+  meas tran fall_end when v(tap8)=$&half cross=1 td=2.7n
+  let slow[index] = taustage(rise_end - rise_start, fall_end - fall_start)
+  alterparam supply = 1.9
+  reset
+  tran 1p 5.2n
+  let half = v(vdd)[0] / 2
+  meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
+  meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
+  meas tran fall_start when v(tap2)=$&half cross=1 td=2.7n
+  meas tran fall_end when v(tap8)=$&half cross=1 td=2.7n
+  let fast = taustage(rise_end - rise_start, fall_end - fall_start)
+  let sens[index] = 100 * (slow[index] - fast) / (slow[index] + fast)
+  let index = index + 1
+end
+let sens0_pct = sens[0]
+let sens8_pct = sens[1]
+let sens15_pct = sens[2]
+let sens_pct = vecmax(sens)
+print sens0_pct sens8_pct sens15_pct sens_pct
+.endc
+.end
