@@ -1,8 +1,7 @@
 import os
-import sys
 
 import transmit
-from transmit import MeasureError, SimulationError, pulse, trim
+from transmit import pulse, trim
 
 # a production trim runs at 27 C and 1.8 V; the node then runs anywhere in -20 to 85 C
 TRIM_TEMP = 27
@@ -44,8 +43,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, SimulationError) as error:
-        print(f"band: {error}", file=sys.stderr)
-        sys.exit(1)
+    transmit.run(main, "band")

@@ -25,6 +25,15 @@ class SimulationError(RuntimeError):
     pass
 
 
+def run(main, name):
+    """Runs a bench's main and exits non-zero with the reason when a simulation or a measure fails."""
+    try:
+        main()
+    except (MeasureError, SimulationError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def deck(title, params, body, temp=None):
     """A deck on the sign-off header and netlist, the board and the top level."""
     lines = [f"scuwa {title}",
@@ -37,7 +46,7 @@ def deck(title, params, body, temp=None):
         lines.append(f".temp {temp}")
     # off bank switches leave their capacitors floating and the pa's first step is stiff, both of
     # which stall the first time step; the same options stand in [spice] for the decks
-    lines.append(".options rshunt=1e12 pivtol=1e-15 pivrel=1e-5 klu")
+    lines.append(".options rshunt=1e12 pivtol=1e-15 pivrel=1e-5 klu gmin=1e-11")
     lines.append("xdut trig tune0 tune1 tune2 tune3 width0 width1 tx_en test_en test_out drain rfout "
                  "vdd_port vss vss_pa scuwa_tx")
     lines += body

@@ -1,7 +1,5 @@
-import sys
-
 import transmit
-from transmit import MeasureError, SimulationError, pulse, trim
+from transmit import pulse, trim
 
 
 def main():
@@ -31,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, SimulationError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    transmit.run(main, "trim")

@@ -1,7 +1,4 @@
-import sys
-
 import transmit
-from transmit import MeasureError, SimulationError
 
 TARGET = 4.1
 
@@ -45,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, SimulationError) as error:
-        print(f"tune: {error}", file=sys.stderr)
-        sys.exit(1)
+    transmit.run(main, "tune")

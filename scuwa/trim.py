@@ -4,7 +4,7 @@ import math
 from pathlib import Path
 
 from scuwa import MeasureError
-from scuwa.waveform import finite
+from scuwa.waveform import finite, read_text
 
 # middle of the range that both band edges allow, moved only with a recorded band run
 TARGET_GHZ = 4.04
@@ -15,10 +15,7 @@ K_FILE = Path(__file__).resolve().parent.parent / "tables" / "k_ratio.txt"
 
 def read_k(path=K_FILE):
     """The committed ratio K from its table."""
-    try:
-        lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = [line for line in read_text(path).splitlines() if line.strip() and not line.startswith("#")]
     if len(lines) != 1 or not lines[0].startswith("k ="):
         raise MeasureError(f"{path}: expected one line 'k = number'")
     try:
@@ -101,12 +98,7 @@ def error_pct(predicted_ghz, measured_ghz):
 def read_counts(path):
     """Counts by code, window_cycles and f_clk_hz from a tester count file."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from error
+    text = read_text(path)
 
     counts = {}
     settings = {}

@@ -10,15 +10,21 @@ from scuwa import MeasureError
 SHORTEST = 3
 
 
-def read(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_text(path):
+    """The text of a file, or MeasureError when it is missing or unreadable."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     try:
-        text = path.read_text()
+        return path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: unreadable ({error})") from error
+
+
+def read(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)]
     lines = [(number, fields) for number, fields in lines if fields]

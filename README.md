@@ -33,7 +33,7 @@ Figures from the schematic with estimated wire loads, taken from the `signoff ru
 | Idle power | 0.79 µW | at most 2 µW | idle, ff |
 | First divided edge in test mode, code 15 | 3.4 ns | at most 200 ns | testmode, worst corner ss |
 | Ring frequency in test mode, code 15 | 282 MHz | | testmode, tt |
-| Trimmed code, prediction, transmitted fc | 8, 4.008 GHz, 4.032 / 4.033 GHz | within 3% | trim, tt |
+| Trimmed code, prediction, transmitted fc | 8, 4.033 GHz, 4.032 / 4.033 GHz | within 3% | trim, tt |
 | Pulse pair against isolated pulses | 0.29 dB | at most 1 dB | trim, tt |
 | −10 dB band at the code trimmed at 1.8 V, −20 to 85 C, 1.7 to 1.9 V and steps | 3.27 to 4.90 GHz | 3.1 to 5.0 GHz | band, tt |
 | Stage delay at code 8 | 121.3 ps | 122 ps | delay_block, tt |
@@ -41,7 +41,7 @@ Figures from the schematic with estimated wire loads, taken from the `signoff ru
 
 ![Pulse at the antenna and its energy spectral density at tt, both trigger edges](doc/pulse_tt.png)
 
-At ss and ss_hot the pulses are lost at the trimmed code, so trim, energy, pulse_pair, band and fc_reach fail there; at every corner the stage's supply sensitivity is above 4% per 100 mV. The design notes give the causes and the next steps.
+At ss_hot the pulses are lost at the trimmed code, so trim, energy, band and fc_reach fail there (band at ss too, where the code trimmed at 27 C loses a pulse at 85 C); at every corner the stage's supply sensitivity is above 4% per 100 mV. The design notes give the causes and the next steps.
 
 ## Use
 

@@ -40,7 +40,7 @@ The two edges' slot widths then still differed, by 36 ps at the gates (141.5 to 
 
 ## Slots lost at the slow corners' trimmed codes
 
-At ss and ss_hot the trim lands on code 1 (τ near 110 ps), and there the combiner's slots collapse: at ss_hot and code 1 the first slot peaks at 0.47 V on the rising trigger edge and is 22 to 41 ps wide on the falling one, and no finger fires (tx at ss_hot with code 1, and a copy of the tx deck that saves the slots). At ss one edge still gives 0.72 pJ. The same slots are 146 ps wide at code 8 (τ 159 ps). The trim, energy, pair, band and fc_reach rows at ss and ss_hot fail on these lost pulses (sign-off run of this commit: trim error 35.5% at ss and 29.1% at ss_hot, energy 1.1e-7 pJ at ss_hot).
+At ss and ss_hot the trim lands on code 1 (τ near 110 ps), and there the combiner's slots collapse: at ss_hot and code 1 the first slot peaks at 0.47 V on the rising trigger edge and is 22 to 41 ps wide on the falling one, and no finger fires (tx at ss_hot with code 1, and a copy of the tx deck that saves the slots). At ss one edge still gives 0.72 pJ. The same slots are 146 ps wide at code 8 (τ 159 ps). The trim, energy, pair, band and fc_reach rows at ss and ss_hot fail on these lost pulses (sign-off run: trim error 31.9% at ss_hot, energy 1.1e-7 pJ at ss_hot; at ss the trim, with K refitted, lands on code 2 where the pulses survive, 1.37 pJ).
 
 Cause. The combiner passes each tap through two inverters, an AOI22 and an output inverter, all with hvt pull-ups, and then the driver's six stages. At ss_hot each stage is slow enough that a pulse of about 110 ps does not swing fully, and every stage takes more off it. The logic depth was added to make the two edges' widths equal; its cost at the slow corner was not checked before the sign-off run.
 
@@ -60,7 +60,7 @@ The idle bench first read the second resting state 80 ns after the edge and foun
 
 ## Time step at the start of a transient
 
-A bank capacitor behind an off switch has no DC path, and the transient's first step failed with "timestep too small" at the board's VDD bond wire once the combiner changed. Every simulation now has rshunt of 1 Tohm, which adds about 2 nA over the whole circuit, below the idle figure's last digit. At ss the PA's first step still stalled in some band runs and in the planted fault's run at ss_hot. A pivot tolerance of 1e-15 with a relative pivot of 1e-5 cleared those, a step run at ss and 85 C then stalled again, and the KLU solver with the same pivots cleared every case tried; tx at tt gave the same figures to the fourth digit with and without KLU. These options stand in [spice] of signoff/scuwa.toml and in the command benches' decks, which also run with the same ngspice front-end settings (hsa) as the decks. Without hsa the kit's models stalled the first step of a trim run at ss.
+A bank capacitor behind an off switch has no DC path, and the transient's first step failed with "timestep too small" at the board's VDD bond wire once the combiner changed. Every simulation now has rshunt of 1 Tohm, which adds about 2 nA over the whole circuit, below the idle figure's last digit. At ss the PA's first step still stalled in some band runs and in the planted fault's run at ss_hot. A pivot tolerance of 1e-15 with a relative pivot of 1e-5 cleared those, a step run at ss and 85 C then stalled again, and the KLU solver with the same pivots cleared every case tried; tx at tt gave the same figures to the fourth digit with and without KLU. The first run of the whole sign-off on a clean clone still stalled tx at ss in the same way; a minimum conductance of 1e-11 S (gmin, ten times the default) cleared it and every earlier case. It adds at most about 40 nA of junction shunt over the circuit at 1.9 V; the idle figure moved from 0.79 to 0.78 µW. These options stand in [spice] of signoff/scuwa.toml and in the command benches' decks, which also run with the same ngspice front-end settings (hsa) as the decks. Without hsa the kit's models stalled the first step of a trim run at ss.
 
 ## Band budget with temperature
 
