@@ -60,7 +60,7 @@ The idle bench first read the second resting state 80 ns after the edge and foun
 
 ## Time step at the start of a transient
 
-A bank capacitor behind an off switch has no DC path, and the transient's first step failed with "timestep too small" at the board's VDD bond wire once the combiner changed. Every simulation now has rshunt of 1 Tohm, which adds about 2 nA over the whole circuit, below the idle figure's last digit. At ss the PA's first step still stalled in some band runs and in the planted fault's run at ss_hot. A pivot tolerance of 1e-15 with a relative pivot of 1e-5 cleared those, a step run at ss and 85 C then stalled again, and the KLU solver with the same pivots cleared every case tried; tx at tt gave the same figures to the fourth digit with and without KLU. The first run of the whole sign-off on a clean clone still stalled tx at ss in the same way; a minimum conductance of 1e-11 S (gmin, ten times the default) cleared it and every earlier case. It adds at most about 40 nA of junction shunt over the circuit at 1.9 V; the idle figure moved from 0.79 to 0.78 µW. The second clean run still stalled one band run at ss, and the same deck ran with the decap's 22 devices of 1000 um split into 44 of 500 um, with no other change; the decap is now built that way, and the earlier options stay. These options stand in [spice] of signoff/scuwa.toml and in the command benches' decks, which also run with the same ngspice front-end settings (hsa) as the decks. Without hsa the kit's models stalled the first step of a trim run at ss.
+A bank capacitor behind an off switch has no DC path, and the transient's first step failed with "timestep too small" at the board's VDD bond wire once the combiner changed. Every simulation now has rshunt of 1 Tohm, which adds about 2 nA over the whole circuit, below the idle figure's last digit. At ss the PA's first step still stalled in some band runs and in the planted fault's run at ss_hot. A pivot tolerance of 1e-15 with a relative pivot of 1e-5 cleared those, a step run at ss and 85 C then stalled again, and the KLU solver with the same pivots cleared every case tried; tx at tt gave the same figures to the fourth digit with and without KLU. The first run of the whole sign-off on a clean clone still stalled tx at ss in the same way; a minimum conductance of 1e-11 S (gmin, ten times the default) cleared it and every earlier case. It adds at most about 40 nA of junction shunt over the circuit at 1.9 V; the idle figure moved from 0.79 to 0.78 µW. The second clean run still stalled one band run at ss (band at ss, 1.7 V, −20 C, first step). That deck ran with the decap's 22 devices of 1000 um split into 44 of 500 um, but in the third clean run the split moved the stall to another band run at ss and to the tx runs of the planted fault, so it was taken back. The stall is still open: it leaves the band rows at ss without a value (listed in signoff/pending), and its cause at the first time point has not been found. These options stand in [spice] of signoff/scuwa.toml and in the command benches' decks, which also run with the same ngspice front-end settings (hsa) as the decks. Without hsa the kit's models stalled the first step of a trim run at ss.
 
 ## Band budget with temperature
 
