@@ -8,13 +8,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from scuwa import MeasureError, pulse, trim, waveform  # noqa: E402
+from scuwa import MeasureError, pulse, ring, trim, waveform  # noqa: E402
 
-RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
-VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+RUN = Path(os.environ["SIGNOFF_DIR"])
+VDD = float(os.environ["SIGNOFF_VDD"])
 
-# pulses from the first and second trigger edge, 10 ns apart
+# pulses from the first and second trigger edge, 10 ns apart; at code 15 and ss the last
+# finger closes about 3.5 ns after its edge and the match rings down within 2 ns more, so
+# each window holds its whole pulse at any code and ends before the next edge
 WINDOWS = ((2e-9, 11.5e-9), (12e-9, 20.9e-9))
+GATES = [f"v(xdut.gate{k})" for k in range(5)]
 
 # the fingers drive from about 0.8 to 1.9 ns after a trigger edge, so a step ramping from
 # 1.1 ns after the edge crosses the middle of the pulse
@@ -44,9 +47,6 @@ def deck(title, params, body, temp=None):
     lines += [f".param {name}={value}" for name, value in params.items()]
     if temp is not None:
         lines.append(f".temp {temp}")
-    # off bank switches leave their capacitors floating and the pa's first step is stiff, both of
-    # which stall the first time step; the same options stand in [spice] for the decks
-    lines.append(".options rshunt=1e12 pivtol=1e-15 pivrel=1e-5 klu gmin=1e-11")
     lines.append("xdut trig tune0 tune1 tune2 tune3 width0 width1 tx_en test_en test_out drain rfout "
                  "vdd_port vss vss_pa scuwa_tx")
     lines += body
@@ -67,6 +67,10 @@ def ngspice(name, text):
     (RUN / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted", done.stdout, re.M):
         raise SimulationError(f"ngspice failed on {name}, see {name}.log")
+    # measure errors reach stderr only
+    errors = re.findall(r"^.*\berror\b.*$", done.stderr, re.M | re.I)
+    if errors:
+        raise SimulationError(f"ngspice on {name}: {errors[0].strip()} (see {name}.log)")
     return done.stdout
 
 
@@ -86,74 +90,134 @@ def transmit(name, code, supply=None, temp=None, first="rise", step_mv=0):
         params.update({"step_v": step_mv / 1000, "step_at": f"{STEP_AT * 1e9:g}n"})
         windows = WINDOWS[:1]
         stop = "11.6n"
+    vectors = " ".join(["v(antenna)", "v(vdd_port)", "v(vss)"] + GATES)
     body += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save v(antenna) v(vdd_port) v(vss)",
+             f"save {vectors}",
              f"tran 5p {stop}",
-             f"wrdata {name}.txt v(antenna) v(vdd_port) v(vss)",
+             f"wrdata {name}.txt {vectors}",
              ".endc"]
     ngspice(name, deck(name, params, body, temp))
     data = waveform.read(RUN / f"{name}.txt")
     t = data["time"]
     port = data["v(vdd_port)"] - data["v(vss)"]
+    gates = [data[gate] - data["v(vss)"] for gate in GATES]
+    edges = (first, "fall" if first == "rise" else "rise")
     pulses = []
-    for start, stop_time in windows:
-        f, s = pulse.esd(t, data["v(antenna)"], start=start, stop=stop_time)
-        band = pulse.band(f, s)
-        energy = pulse.energy_pj(t, data["v(antenna)"], start=start, stop=stop_time)
+    for edge, (start, stop_time) in zip(edges, windows):
+        band, energy = pulse.pulse_band(t, data["v(antenna)"], start, stop_time)
+        widths, tau = pulse.slot_widths(t, gates, supply / 2, start, stop_time)
         moved = 1e3 * abs(np.interp(STEP_AT + 0.5e-9, t, port) - np.interp(STEP_AT, t, port)) if step_mv else 0.0
-        pulses.append({"band": band, "energy_pj": energy, "port_step_mv": moved})
+        pulses.append({"edge": edge, "band": band, "energy_pj": energy, "port_step_mv": moved,
+                       "gate_widths_ps": [1e12 * w for w in widths], "tau_ps": 1e12 * tau})
     return pulses
 
 
-def _measure_ring(code_expression):
-    """Control lines that set the code, run the ring for four divided periods and echo its frequency.
+# ring search
+# the chain's delay grows about 5% of tau0 a code, so the first guess from code 8 takes
+# tau(code) = tau0 (1 + SLOPE code), and later guesses the slope between the last two codes
+SLOPE = 0.05
+# the ring's period at code 8 stays under 5 ns at every corner, temperature and supply; a
+# longer one leaves the first measure without its ninth crossing, and the search fails
+PERIOD8_BOUND = 5e-9
+# a code adds at most 6% of tau0 to every stage (delay_step), so code c's period is at most
+# period8 (1 + 0.07 (c - 8)), and a code under 8 at most period8
+STEP_BOUND = 0.07
+# the ring and the divider run within this time after the mode change
+SETTLE = 10e-9
+LONGEST_SEARCH = 6
 
-    The first rising divided edge can come a whole divided period after the mode change, so the
-    run lasts five divided periods (80 ring periods) and a margin, sized from code 8's period.
+
+def _measure_ring(half):
+    """Control lines that run the ring at code $trial with the period bound $bound.
+
+    Crossings 1 and 9 of the divided output after SETTLE are four divided periods apart
+    whatever its duty cycle; the stop leaves room for half a divided period before the first.
+    Both are cleared to -1 first, so a failed measure shows as -1 and not as the last code's.
     """
-    return [f"  let trial = {code_expression}",
-            "  set trial = \"$&trial\"",
-            "  alterparam code = $trial",
+    return ["  alterparam code = $trial",
             "  reset",
-            "  let stop = 30e-9 + 100 * period8 * (0.6 + 0.05 * trial)",
+            f"  let stop = {SETTLE} + 4.6 * 16 * $bound",
             "  set stop = \"$&stop\"",
             "  tran 50p $stop",
-            "  meas tran first when v(test_out)=half rise=1 from=5n",
-            "  meas tran last when v(test_out)=half rise=5 from=5n",
-            "  let ring = 64 / (last - first)",
-            "  let predicted = ratio * ring / 1e9",
-            "  echo ring_code $trial $&ring"]
+            "  let first = -1",
+            "  let last = -1",
+            f"  meas tran first when v(test_out)={half} cross=1 from={SETTLE}",
+            f"  meas tran last when v(test_out)={half} cross=9 from={SETTLE}",
+            "  echo ring_code $trial $&first $&last",
+            "  let period = (last - first) / 64",
+            "  set period = \"$&period\"",
+            "  setplot const"]
 
 
 def ring_search(name, k, supply=None, temp=None):
-    """Successive approximation on the ring inside one ngspice run; returns the ring frequency by code.
+    """Ring frequency by code from a search inside one ngspice run.
 
-    The search ends on the highest code whose prediction is at or above the target and also
-    measures its upper neighbour, so that the nearest code can be chosen from measured values.
+    The prediction K f_ring falls as the code rises. The search keeps the highest code
+    measured at or above the target (above) and the lowest below it (below), and measures
+    the code that the slope predicts between them until they are neighbours or an end of
+    the range is reached: code 8, the predicted code and usually one neighbour.
     """
     supply = VDD if supply is None else supply
     params = {"code": 8, "width": 2, "tx_en": 0, "test_en": 1, "vdd": supply}
+    target_period = k / (trim.TARGET_GHZ * 1e9)
     body = ["vtrig trig_src 0 0", ".control", "set num_threads=1", "save v(test_out)",
-            f"let target = {trim.TARGET_GHZ}", f"let ratio = {k}", "let code = 0", "let period8 = 3e-9",
-            f"let half = {supply / 2}", "let lsb_taken = 0",
-            "foreach bit 8 4 2 1"]
-    body += _measure_ring("code + $bit")
-    body += ["  if trial = 8", "    let period8 = 1 / ring", "  end",
-             "  if predicted >= target", "    let code = trial",
-             "    if $bit = 1", "      let lsb_taken = 1", "    end",
+            "setplot const",
+            f"let target_period = {target_period:.9e}",
+            "let above = -1", "let below = 16", "let tries = 0",
+            "let code = 8", "let last_code = -1", "let last_period = 0", "let period8 = 0",
+            f"let bound = {PERIOD8_BOUND}", "let slope = 0",
+            f"while below - above > 1 and tries < {LONGEST_SEARCH}",
+            "  let tries = tries + 1",
+            "  set trial = \"$&code\"",
+            "  set bound = \"$&bound\""]
+    body += _measure_ring(supply / 2)
+    body += ["  let period = $period",
+             "  if period <= 0",
+             "    echo ring_failed $trial",
+             f"    let tries = {LONGEST_SEARCH}",
+             "  else",
+             # a period shorter than the target's predicts above the target
+             "    if period <= target_period",
+             "      let above = code",
+             "    else",
+             "      let below = code",
+             "    end",
+             "    if tries = 1",
+             "      let period8 = period",
+             f"      let slope = period * {SLOPE} / (1 + 8 * {SLOPE})",
+             "    else",
+             "      let measured = (period - last_period) / (code - last_code)",
+             "      if measured > 0",
+             "        let slope = measured",
+             "      end",
+             "    end",
+             "    let last_code = code",
+             "    let last_period = period",
+             "    let next = floor(code + (target_period - period) / slope + 0.5)",
+             "    if next < above + 1",
+             "      let next = above + 1",
+             "    end",
+             "    if next > below - 1",
+             "      let next = below - 1",
+             "    end",
+             "    let bound = 1.1 * period8",
+             "    if next > 8",
+             f"      let bound = 1.1 * period8 * (1 + {STEP_BOUND} * (next - 8))",
+             "    end",
+             "    let code = next",
              "  end",
              "end",
-             "if code = 0"]
-    body += _measure_ring("0")
-    body += ["end",
-             "if lsb_taken = 1",
-             "  if code < 15"]
-    body += _measure_ring("code + 1")
-    body += ["  end", "end", ".endc"]
+             "echo ring_bracket $&above $&below",
+             ".endc"]
     out = ngspice(name, deck(name, params, body, temp))
-    rings = {}
-    for code, value in re.findall(r"^ring_code (\d+) (\S+)", out, re.M):
-        rings[int(code)] = float(value)
-    if len(rings) < 4:
-        raise SimulationError(f"ring search {name} measured only {len(rings)} codes")
+    try:
+        rings = ring.search_rings(out)
+    except MeasureError as error:
+        raise SimulationError(f"ring search {name}: {error}") from error
+    bracket = re.findall(r"^ring_bracket (\S+) (\S+)", out, re.M)
+    if len(bracket) != 1:
+        raise SimulationError(f"ring search {name} gave no bracket, see {name}.log")
+    above, below = (int(float(value)) for value in bracket[0])
+    if below - above != 1:
+        raise SimulationError(f"ring search {name} ended with codes {above} and {below}, not neighbours")
     return rings

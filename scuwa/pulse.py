@@ -12,6 +12,10 @@ from scuwa.waveform import finite, trace, window
 # refuse transforms longer than this, which only a wrong window or df would ask for
 LONGEST_FFT = 1 << 24
 
+# a window with less energy than 1% of the 1 pJ row holds no pulse, only the tail of the
+# match's ringing and numerical noise, whose spectrum would still give a band
+LEAST_PJ = 0.01
+
 
 class Band(NamedTuple):
     low_ghz: float
@@ -57,6 +61,15 @@ def esd(t, v, r=50.0, f_max=10e9, df=2e6, start=None, stop=None):
     return f[keep], 2.0 * np.abs(spectrum[keep]) ** 2 / r
 
 
+def pulse_band(t, v, start, stop, r=50.0, level_db=-10.0):
+    """Band and energy of the pulse in the window, refusing a window that holds no pulse."""
+    energy = energy_pj(t, v, r, start, stop)
+    if energy < LEAST_PJ:
+        raise MeasureError(f"{energy:.3g} pJ from {start:.6g} to {stop:.6g} s, under {LEAST_PJ} pJ: no pulse")
+    f, s = esd(t, v, r, start=start, stop=stop)
+    return band(f, s, level_db), energy
+
+
 def band(f, s, level_db=-10.0):
     """Band around the ESD peak that stays above peak + level_db, edges interpolated in dB."""
     f, s = trace(f, s)
@@ -98,6 +111,35 @@ def half_cycles(t, v, threshold, start=None, stop=None):
     return int(np.count_nonzero(above[1:] & ~above[:-1]))
 
 
+def finger_pulses(t, gates, threshold, start, stop):
+    """Rise and fall time of the one pulse above threshold on each gate trace in the window."""
+    threshold = finite(threshold, "threshold")
+    pulses = []
+    for k, v in enumerate(gates):
+        tw, vw = window(t, v, start, stop)
+        above = vw > threshold
+        if above[0] or above[-1]:
+            raise MeasureError(f"gate {k} is above {threshold:g} at an end of the window, a pulse is cut")
+        rises = np.flatnonzero(~above[:-1] & above[1:])
+        falls = np.flatnonzero(above[:-1] & ~above[1:])
+        if rises.size != 1 or falls.size != 1:
+            raise MeasureError(f"gate {k} has {rises.size} pulses in the window, expected one")
+        pulses.append((_cross(tw, vw, rises[0], threshold), _cross(tw, vw, falls[0], threshold)))
+    return pulses
+
+
+def slot_widths(t, gates, threshold, start, stop):
+    """Width of each finger gate's pulse and the slot pitch tau, the mean spacing of their openings over two."""
+    pulses = finger_pulses(t, gates, threshold, start, stop)
+    if len(pulses) < 2:
+        raise MeasureError(f"{len(pulses)} gates, need two or more for the slot pitch")
+    opens = [rise for rise, _ in pulses]
+    tau = (opens[-1] - opens[0]) / (2 * (len(opens) - 1))
+    if tau <= 0:
+        raise MeasureError("gates open out of order")
+    return [fall - rise for rise, fall in pulses], tau
+
+
 def peak(t, v, start=None, stop=None):
     t, v = window(t, v, start, stop)
     return float(np.max(v))
@@ -117,12 +159,38 @@ def pair_db(pair_energies, isolated_energies):
     return float(np.max(np.abs(10.0 * np.log10(pair[:, None] / isolated[None, :]))))
 
 
+def pair_same_edge_db(pair, isolated):
+    """Largest dB distance of a pair's pulse from the isolated pulse of its own trigger edge.
+
+    pair is a list of (edge, energy); isolated maps each edge to its isolated energy.
+    """
+    if not pair:
+        raise MeasureError("no pair energies")
+    distances = []
+    for edge, energy in pair:
+        if edge not in isolated:
+            raise MeasureError(f"no isolated pulse for the {edge} edge")
+        ratio = _positive([energy, isolated[edge]], "energies")
+        distances.append(abs(10.0 * math.log10(ratio[0] / ratio[1])))
+    return float(max(distances))
+
+
+def ratio_db(first, second):
+    """10 log10 of first over second, both positive energies."""
+    values = _positive([first, second], "energies")
+    return float(10.0 * math.log10(values[0] / values[1]))
+
+
 def worst(values, sense):
     """Smallest of figures with a lower bound ("min"), largest of those with an upper bound ("max")."""
     if sense not in ("min", "max"):
         raise MeasureError(f"sense must be 'min' or 'max', got {sense!r}")
     values = _values(values, "values")
     return float(np.min(values) if sense == "min" else np.max(values))
+
+
+def _cross(t, v, index, threshold):
+    return float(t[index] + (threshold - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index]))
 
 
 def _edge(f, decibels, index, target):

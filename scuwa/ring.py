@@ -52,3 +52,34 @@ def _count(value, name):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 1:
         raise MeasureError(f"{name} must be a positive integer, got {value!r}")
     return int(value)
+
+
+def search_rings(text, periods=4, divide=16):
+    """Ring frequency by code from the lines 'ring_code CODE FIRST LAST' that a ring search echoes.
+
+    FIRST and LAST are crossings of the divided output, 2 periods apart in crossings; a
+    search clears them to -1 before each measure, so a failed measure shows as -1.
+    """
+    periods = _count(periods, "periods")
+    divide = _count(divide, "divide")
+    rings = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0] != "ring_code":
+            continue
+        if len(fields) != 4:
+            raise MeasureError(f"line {number}: expected 'ring_code code first last', got {line.strip()!r}")
+        try:
+            code = int(fields[1])
+            first, last = float(fields[2]), float(fields[3])
+        except ValueError as error:
+            raise MeasureError(f"line {number}: {error}") from error
+        if not (np.isfinite(first) and np.isfinite(last)) or first <= 0 or last <= first:
+            raise MeasureError(f"line {number}: code {code} has no divided edges ({first:g}, {last:g}), "
+                               "the ring or the divider did not run")
+        if code in rings:
+            raise MeasureError(f"line {number}: code {code} measured twice")
+        rings[code] = divide * periods / (last - first)
+    if not rings:
+        raise MeasureError("no ring_code lines")
+    return rings

@@ -5,7 +5,8 @@ import pytest
 from scipy.optimize import brentq
 
 from scuwa import MeasureError
-from scuwa.pulse import Band, band, droop, energy_pj, esd, half_cycles, pair_db, peak, worst
+from scuwa.pulse import (LEAST_PJ, Band, band, droop, energy_pj, esd, finger_pulses, half_cycles, pair_db,
+                         pair_same_edge_db, peak, pulse_band, ratio_db, slot_widths, worst)
 
 F0 = 4.1e9
 AMPLITUDE = 0.5
@@ -202,6 +203,42 @@ def test_band_rejects_bad_spectrum():
         band(f, np.ones_like(f), level_db=3.0)
 
 
+# band of a whole pulse
+
+def test_pulse_band_of_burst():
+    # 5 V into 50 ohm for five cycles is 0.30 pJ
+    t, v = sine_burst(amplitude=5.0)
+    found, energy = pulse_band(t, v, 1e-9, 7.9e-9)
+    f, s = esd(t, v, start=1e-9, stop=7.9e-9)
+    assert found == band(f, s)
+    assert energy == pytest.approx(25.0 * BURST / 100.0 * 1e12, rel=0.01)
+    assert found.centre_ghz == pytest.approx(F0 / 1e9, rel=0.02)
+
+
+def test_pulse_band_refuses_lost_pulse():
+    # a thousandth of the amplitude carries 3e-7 pJ, yet its spectrum alone still gives a band
+    t, v = sine_burst(amplitude=5e-3)
+    f, s = esd(t, v, start=1e-9, stop=7.9e-9)
+    assert band(f, s).width_mhz > 0
+    with pytest.raises(MeasureError, match="no pulse"):
+        pulse_band(t, v, 1e-9, 7.9e-9)
+
+
+def test_pulse_band_limit_is_one_percent_of_a_picojoule():
+    t, v = sine_burst(amplitude=5.0)
+    energy = energy_pj(t, v, start=1e-9, stop=7.9e-9)
+    assert LEAST_PJ == 0.01
+    pulse_band(t, v * math.sqrt(1.05 * LEAST_PJ / energy), 1e-9, 7.9e-9)
+    with pytest.raises(MeasureError):
+        pulse_band(t, v * math.sqrt(0.95 * LEAST_PJ / energy), 1e-9, 7.9e-9)
+
+
+def test_pulse_band_rejects_window_outside_record():
+    t, v = sine_burst(amplitude=5.0)
+    with pytest.raises(MeasureError):
+        pulse_band(t, v, 9e-9, 10e-9)
+
+
 # drive half-cycles
 
 def gate_pulses(count, width=122e-12, gap=122e-12, stop=4e-9, vdd=1.8):
@@ -238,6 +275,64 @@ def test_half_cycles_window_cuts_pulse():
         half_cycles(t, v, 0.9, stop=inside_third)
     with pytest.raises(MeasureError):
         half_cycles(t, v, 0.9, start=inside_third)
+
+
+# finger gate pulses
+
+def finger_gates(widths, pitch=122e-12, first=1e-9, stop=4e-9, vdd=1.8, ramp=20e-12):
+    # gate k opens at first + 2 k pitch and stays open for widths[k], with linear ramps
+    t = np.linspace(0.0, stop, 16001)
+    gates = []
+    for k, width in enumerate(widths):
+        begin = first + 2 * k * pitch
+        gates.append(vdd * np.clip(np.minimum(t - begin, begin + width - t) / ramp + 0.5, 0.0, 1.0))
+    return t, gates
+
+
+def test_slot_widths_known_answer():
+    widths = [120e-12, 110e-12, 100e-12, 90e-12, 80e-12]
+    t, gates = finger_gates(widths)
+    found, tau = slot_widths(t, gates, 0.9, 0.5e-9, 3.5e-9)
+    assert found == pytest.approx(widths, abs=0.5e-12)
+    assert tau == pytest.approx(122e-12, abs=0.5e-12)
+
+
+def test_slot_widths_other_pitch():
+    t, gates = finger_gates([61e-12] * 5, pitch=61e-12)
+    found, tau = slot_widths(t, gates, 0.9, 0.5e-9, 3.5e-9)
+    assert tau == pytest.approx(61e-12, abs=0.5e-12)
+    assert min(found) / tau == pytest.approx(1.0, abs=0.02)
+
+
+def test_finger_pulses_edges():
+    t, gates = finger_gates([100e-12, 100e-12])
+    pulses = finger_pulses(t, gates, 0.9, 0.5e-9, 3.5e-9)
+    assert pulses[0] == pytest.approx((1e-9, 1.1e-9), abs=0.5e-12)
+    assert pulses[1] == pytest.approx((1.244e-9, 1.344e-9), abs=0.5e-12)
+
+
+def test_slot_widths_rejects_swapped_gates():
+    t, gates = finger_gates([100e-12] * 5)
+    with pytest.raises(MeasureError):
+        slot_widths(t, gates[::-1], 0.9, 0.5e-9, 3.5e-9)
+
+
+def test_slot_widths_rejects_lost_and_cut_pulses():
+    t, gates = finger_gates([100e-12] * 5)
+    lost = [g.copy() for g in gates]
+    lost[2] = 0.4 * lost[2]
+    with pytest.raises(MeasureError, match="0 pulses"):
+        slot_widths(t, lost, 0.9, 0.5e-9, 3.5e-9)
+    with pytest.raises(MeasureError, match="cut"):
+        slot_widths(t, gates, 0.9, 1.05e-9, 3.5e-9)
+    with pytest.raises(MeasureError):
+        slot_widths(t, gates[:1], 0.9, 0.5e-9, 3.5e-9)
+
+
+def test_finger_pulses_rejects_two_pulses():
+    t, gates = finger_gates([100e-12] * 2)
+    with pytest.raises(MeasureError, match="2 pulses"):
+        finger_pulses(t, [gates[0] + gates[1]], 0.9, 0.5e-9, 3.5e-9)
 
 
 # peak and droop
@@ -278,6 +373,27 @@ def test_pair_db_equal():
 def test_pair_db_rejects(pair, isolated):
     with pytest.raises(MeasureError):
         pair_db(pair, isolated)
+
+
+def test_pair_same_edge_db():
+    isolated = {"rise": 3.3, "fall": 3.6}
+    assert pair_same_edge_db([("rise", 3.3), ("fall", 3.6)], isolated) == 0.0
+    assert pair_same_edge_db([("rise", 3.0), ("fall", 3.6)], isolated) == pytest.approx(10 * math.log10(3.3 / 3.0))
+    assert pair_same_edge_db([("fall", 3.6), ("rise", 3.0)], isolated) == pytest.approx(10 * math.log10(3.3 / 3.0))
+    assert pair_same_edge_db([("rise", 3.3), ("fall", 4.0)], isolated) == pytest.approx(10 * math.log10(4.0 / 3.6))
+
+
+@pytest.mark.parametrize("pair", [[], [("rise", 0.0)], [("middle", 1.0)], [("rise", float("nan"))]])
+def test_pair_same_edge_db_rejects(pair):
+    with pytest.raises(MeasureError):
+        pair_same_edge_db(pair, {"rise": 1.0, "fall": 1.0})
+
+
+def test_ratio_db_sign():
+    assert ratio_db(2.0, 1.0) == pytest.approx(3.0103, abs=1e-4)
+    assert ratio_db(1.0, 2.0) == pytest.approx(-3.0103, abs=1e-4)
+    with pytest.raises(MeasureError):
+        ratio_db(1.0, 0.0)
 
 
 # worst of several

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from scuwa import MeasureError
-from scuwa.ring import crossings, first_edge_ns, ring_frequency
+from scuwa.ring import crossings, first_edge_ns, ring_frequency, search_rings
+
+CASES = Path(__file__).parent / "cases"
 
 PERIOD = 1e-9
 
@@ -117,3 +121,36 @@ def test_ring_frequency_rejects_settings(keywords):
     t, v = divided_output(edges, edges[-1] + 10e-9)
     with pytest.raises(MeasureError):
         ring_frequency(t, v, 0.9, **keywords)
+
+
+# ring search output
+
+def test_search_rings_known_answer():
+    # four divided periods of 64 ns at code 8 are a 250 MHz ring; 80 ns at code 11, 200 MHz
+    text = "noise\nring_code 8 1.2e-08 2.68e-07\nring_code 11 1.0e-08 3.3e-07\n"
+    rings = search_rings(text)
+    assert rings == {8: pytest.approx(250e6), 11: pytest.approx(200e6)}
+
+
+def test_search_rings_failed_measure():
+    # a ring that does not run leaves both crossings at the cleared value
+    with pytest.raises(MeasureError, match="did not run"):
+        search_rings("ring_code 8 -1 -1\n")
+    with pytest.raises(MeasureError, match="did not run"):
+        search_rings("ring_code 8 1.2e-08 -1\n")
+    with pytest.raises(MeasureError, match="did not run"):
+        search_rings("ring_code 8 2e-08 1e-08\n")
+
+
+@pytest.mark.parametrize("text", ["", "ring_code 8 1e-8\n", "ring_code x 1e-8 2e-8\n",
+                                  "ring_code 8 1e-8 nan\n", "ring_code 8 1e-8 2e-7\nring_code 8 1e-8 2e-7\n"])
+def test_search_rings_rejects(text):
+    with pytest.raises(MeasureError):
+        search_rings(text)
+
+
+def test_search_rings_from_dead_ring_run():
+    # output of a ring search at tt with TEST_EN held low (design notes, ring search)
+    text = (CASES / "ring_dead.txt").read_text()
+    with pytest.raises(MeasureError, match="did not run"):
+        search_rings(text)
