@@ -20,7 +20,8 @@ vb2 tune2_b 0 {(1-tb2)*supply}
 vb3 tune3_b 0 {(1-tb3)*supply}
 
 * edge source, buffer and a lead-in block so that block 1 sees an rc edge
-vedge edge_src 0 pulse(0 {supply} 0.2n 100p 100p 2.5n 5n)
+* half period long enough for ten blocks at code 15 at ss (near 270 ps each)
+vedge edge_src 0 pulse(0 {supply} 0.2n 100p 100p 3.8n 8n)
 xbuf edge_src 0 0 vdd vdd edge sky130_fd_sc_hd__buf_4
 xlead edge lead_tap n0 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0 delay_block
 clead_tap lead_tap 0 6f
@@ -49,12 +50,12 @@ let index = 0
 foreach code 0 1 8 15
   alterparam code = $code
   reset
-  tran 1p 5.2n
+  tran 1p 8.1n
   let half = v(vdd)[0] / 2
   meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
   meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
-  meas tran fall_start when v(tap2)=$&half cross=1 td=2.7n
-  meas tran fall_end when v(tap8)=$&half cross=1 td=2.7n
+  meas tran fall_start when v(tap2)=$&half cross=1 td=4.1n
+  meas tran fall_end when v(tap8)=$&half cross=1 td=4.1n
   meas tran odd_start when v(tap3)=$&half cross=1 td=0.2n
   meas tran odd_end when v(tap4)=$&half cross=1 td=0.2n
   let tau[index] = 1e12 * taustage(rise_end - rise_start, fall_end - fall_start)
@@ -78,21 +79,21 @@ foreach code 0 8 15
   alterparam code = $code
   alterparam supply = 1.7
   reset
-  tran 1p 5.2n
+  tran 1p 8.1n
   let half = v(vdd)[0] / 2
   meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
   meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
-  meas tran fall_start when v(tap2)=$&half cross=1 td=2.7n
-  meas tran fall_end when v(tap8)=$&half cross=1 td=2.7n
+  meas tran fall_start when v(tap2)=$&half cross=1 td=4.1n
+  meas tran fall_end when v(tap8)=$&half cross=1 td=4.1n
   let slow[index] = taustage(rise_end - rise_start, fall_end - fall_start)
   alterparam supply = 1.9
   reset
-  tran 1p 5.2n
+  tran 1p 8.1n
   let half = v(vdd)[0] / 2
   meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
   meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
-  meas tran fall_start when v(tap2)=$&half cross=1 td=2.7n
-  meas tran fall_end when v(tap8)=$&half cross=1 td=2.7n
+  meas tran fall_start when v(tap2)=$&half cross=1 td=4.1n
+  meas tran fall_end when v(tap8)=$&half cross=1 td=4.1n
   let fast = taustage(rise_end - rise_start, fall_end - fall_start)
   let sens[index] = 100 * (slow[index] - fast) / (slow[index] + fast)
   let index = index + 1

@@ -26,6 +26,17 @@ DEVICES = [
     ("nfet_g5v0d10v5", 1, 0.5, 1.8),
 ]
 
+# device and length of the off-current and half-supply table
+CURRENT_DEVICES = [
+    ("nfet_01v8", 1, 0.15),
+    ("nfet_01v8_lvt", 1, 0.15),
+    ("pfet_01v8", -1, 0.15),
+    ("pfet_01v8", -1, 0.2),
+    ("pfet_01v8", -1, 0.25),
+    ("pfet_01v8_hvt", -1, 0.15),
+    ("pfet_01v8_lvt", -1, 0.35),
+]
+
 WIDTH = 5.0
 
 
@@ -94,6 +105,31 @@ echo "r $&r" > out.txt
     return float(text.split()[1])
 
 
+def currents(device, polarity, length, corner):
+    """Off current at 1.9 V, and the current at half of 1.7 and 1.9 V on gate and drain, of a 1 um wide device."""
+    process, _, temp = corner
+    sign = "" if polarity > 0 else "-"
+    bias = {"off": (0, 1.9), "half_1v7": (0.85, 0.85), "half_1v9": (0.95, 0.95), "full": (1.8, 1.8)}
+    sources = "\n".join(f"vd_{name} d_{name} 0 {sign}{drain}\nvg_{name} g_{name} 0 {sign}{gate}\n"
+                        f"xm_{name} d_{name} g_{name} 0 0 sky130_fd_pr__{device} w=1 l={length} {junctions(1)}"
+                        for name, (gate, drain) in bias.items())
+    values = " ".join(f"$&i(vd_{name})" for name in bias)
+    deck = f"""* device currents
+.lib {KIT} {process}
+.temp {temp}
+{sources}
+.options gmin=1e-15
+.control
+set num_threads=1
+op
+echo "i {values}" > out.txt
+.endc
+.end
+"""
+    text, _ = ngspice(deck)
+    return dict(zip(bias, (abs(float(word)) for word in text.split()[1:])))
+
+
 def stage_delay(corner, supply, width_n, resistor_um, mim_um):
     """Mean tap-to-tap delay and rise-fall skew of five inverting rc stages (wp = 4 wn)."""
     process, _, temp = corner
@@ -149,6 +185,21 @@ def main():
                     ron = resistances[corner].result()
                     for vgs, current, gm_id, gm in jobs[corner].result()[::5]:
                         table.writerow([corner[0], corner[2], f"{vgs:.3f}", f"{current * 1e6:.4g}", f"{gm_id:.4g}", f"{gm * 1e6:.4g}", f"{ron:.5g}"])
+
+        jobs = {(device, corner): pool.submit(currents, *device, corner) for device in CURRENT_DEVICES for corner in CORNERS}
+        with open(out / "currents.csv", "w", newline="") as stream:
+            stream.write(note)
+            stream.write("# w=1 um; ioff at vgs = 0 and |vds| = 1.9 V; ihalf at |vgs| = |vds| = 0.85 and 0.95 V "
+                         "(half of 1.7 and 1.9 V); ion at |vgs| = |vds| = 1.8 V\n")
+            table = csv.writer(stream)
+            table.writerow(["process", "temp_c", "device", "l_um", "ioff_na_per_um", "ihalf_1v7_ua_per_um",
+                            "ihalf_1v9_ua_per_um", "ion_ua_per_um"])
+            for device in CURRENT_DEVICES:
+                for corner in CORNERS:
+                    value = jobs[(device, corner)].result()
+                    table.writerow([corner[0], corner[2], device[0], device[2], f"{value['off'] * 1e9:.4g}",
+                                    f"{value['half_1v7'] * 1e6:.4g}", f"{value['half_1v9'] * 1e6:.4g}",
+                                    f"{value['full'] * 1e6:.4g}"])
 
         cases = [(width_n, resistor, mim) for width_n in (2, 4, 8) for resistor, mim in ((0.95, 0), (2, 0), (0.95, 3))]
         supplies = (1.7, 1.8, 1.9)

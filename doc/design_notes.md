@@ -15,7 +15,7 @@ First cut (svt inverter, wn 4 um, wp 16 um, 1.31 kohm, transmission-gate combine
 | ss_hot | 96.0 | 158.9 | 218.3 | 5.7 / 4.9 / 4.4 | 6.8 | 0.7 |
 | ff | 63.7 | 96.8 | 127.6 | 4.5 / 3.5 / 3.1 | 6.1 | 7.1 |
 
-Present cut (hvt inverter PMOS, wn 4 um, wp 32 um, 670 ohm, AOI combiner as tap load), delay_block in the sign-off run of this commit at each corner:
+Attempt 1 (hvt inverter PMOS, wn 4 um, wp 32 um, 670 ohm, 1 × 1 um bank units, AOI combiner as tap load), delay_block in the sign-off run of the commit that added it, at each corner:
 
 | Corner | τ code 0 (ps) | τ code 8 (ps) | τ code 15 (ps) | sens. code 0 / 8 / 15 (%/100 mV) | step 0→1 (%) | skew at code 8 (ps) |
 |---|---|---|---|---|---|---|
@@ -24,11 +24,45 @@ Present cut (hvt inverter PMOS, wn 4 um, wp 32 um, 670 ohm, AOI combiner as tap 
 | ss_hot | 109.5 | 159.4 | 203.8 | 6.6 / 7.0 / 7.1 | 5.1 | −6.1 |
 | ff | 74.7 | 98.0 | 118.6 | 5.7 / 5.8 / 5.8 | 3.9 | 6.0 |
 
-Against the budgets, the present cut meets code 0 at the slow corners (108 and 110 ps against 120.5) and the 6% step (5.9% at ss, the largest). It misses the sensitivity at every corner, by 1.7 to 4.9 points (7.1% at tt's code 8, 8.0% at ss near its trimmed code 1, 5.8% at ff near code 15), and code 15 at ff by 9.6 ps (118.6 against 128.2 ps, about 4.2 GHz against 3.90). The first cut missed the sensitivity by less (5.3% at tt, 7.2% at ss) but leaked 20 µW at idle.
+Against the budgets, attempt 1 meets code 0 at the slow corners (108 and 110 ps against 120.5) and the 6% step (5.9% at ss, the largest). It misses the sensitivity at every corner, by 1.7 to 4.9 points (7.1% at tt's code 8, 8.0% at ss near its trimmed code 1, 5.8% at ff near code 15), and code 15 at ff by 9.6 ps (118.6 against 128.2 ps, about 4.2 GHz against 3.90). The first cut missed the sensitivity by less (5.3% at tt, 7.2% at ss) but leaked 20 µW at idle. Attempt 1 also cannot be drawn: its resistor is 1 um wide with 0.9 squares of body, and its units are under the kit's 2 um minimum (Design review, case 16).
 
-Cause. The stage's gate share is about a third of τ. With an RC-shaped input the inverter switches when its input passes its threshold, which is set by the absolute thresholds and not by a fixed fraction of VDD, and its on-resistance adds to the stage resistor. Both move with the overdrive. The hvt PMOS that the idle budget needs has the smaller overdrive, so the second cut is worse, most of all at ss and −20 C. Exploratory runs at τ near 500 ps with ideal R and C gave 7.4%, 4.3% and 2.9% per 100 mV for inverter widths of 1, 4 and 8 um, and a run with kit parts at τ = 287 ps gave 2.75%. The sensitivity follows the ratio of the gate's intrinsic delay to τ, and at 122 ps that ratio is too large with this inverter.
+Cause. The stage's gate share is about a third of τ. With an RC-shaped input the inverter switches when its input passes its threshold, which is set by the absolute thresholds and not by a fixed fraction of VDD, and its on-resistance adds to the stage resistor. Both move with the overdrive. The hvt PMOS that the idle budget needs has the smaller overdrive, so attempt 1 is worse, most of all at ss and −20 C. Exploratory runs at τ near 500 ps with ideal R and C gave 7.4%, 4.3% and 2.9% per 100 mV for inverter widths of 1, 4 and 8 um, and a run with kit parts at τ = 287 ps gave 2.75%. The sensitivity follows the ratio of the gate's intrinsic delay to τ, and at 122 ps that ratio is too large with this inverter.
 
 Next cut. The stage NMOS moves to nfet_01v8_lvt (0.1 nA/um at ff, inside the chain's leakage budget), the PMOS is tried as svt at 0.25 um length against hvt, with its leakage at ff taken from the tables, and the node's fixed capacitance moves from the next gate to MIM by a smaller inverter with a proportionally larger resistor. The range gets two more bank units so that code 15 at ff reaches 128 ps. The attempt and its figures go in this note; the band rows carry the miss until then.
+
+Attempts 2 and 3 keep the topology and the port list, and use only devices that can be drawn: a res_high_po of one of the kit's widths written as its fixed-width subcircuit with at least two squares of body, at most two in parallel, and one MIM unit of 2 × 2 um (9.2 fF at nominal) for the whole node. Both were run with their own netlist as `signoff sim signoff/scuwa.toml delay_block --corner tt,ss,ss_hot,ff -j 2`. The bench's edge now has a half-period of 3.8 ns, because ten blocks at code 15 at ss take about 2.7 ns and the earlier 2.5 ns read the falling edge while the rising one was still in the chain (τ at code 15 read 65 ps at ss_hot).
+
+### Attempt 2
+
+The stage NMOS is nfet_01v8_lvt (8 um), the PMOS stays hvt (96 um), the resistor is two res_high_po_5p73 of l = 11.46 um in parallel (361 ohm, the lowest value that the drawable widths give), two units are fixed on the node, and the bank has lvt transmission gates of 1 um per unit. An svt PMOS of 0.25 um length leaks less than hvt at ff (0.002 against 0.08 nA/um at 1.9 V and 85 C in the currents table), but at ss and −20 C it carries hardly more current at half the supply (0.09 against 0.05 µA/um at 0.85 V). In a shortened copy of the bench (six blocks, each tap loaded by the reader inverter and 30 fF) it gave about the same sensitivity at ss and code 0 (6.1 against 6.4%) with a stage 35% slower. A smaller inverter with more fixed units raised the sensitivity in the same copy (7.6% at ss and code 0 with wn 6 um and four units, against 7.1% with wn 8 um and two), so the fixed part is mostly the next inverter's gate.
+
+| Corner | τ code 0 (ps) | τ code 8 (ps) | τ code 15 (ps) | sens. code 0 / 8 / 15 (%/100 mV) | step 0→1 (%) | skew at code 8 (ps) |
+|---|---|---|---|---|---|---|
+| tt | 102.3 | 152.3 | 196.7 | 5.7 / 5.9 / 6.0 | 5.6 | −9.2 |
+| ss | 130.5 | 206.0 | 270.3 | 7.1 / 7.6 / 7.6 | 6.8 | −39.4 |
+| ss_hot | 133.2 | 202.8 | 266.2 | 5.6 / 5.8 / 5.9 | 5.6 | −11.7 |
+| ff | 85.8 | 122.1 | 154.8 | 4.4 / 4.4 / 4.4 | 5.0 | 5.2 |
+
+Code 15 at ff is met with range to spare, and the sensitivity falls at every corner (7.6% at ss against 8.9%), but the stage is too slow. Code 8 at tt is 152 ps, code 0 at ss_hot 133 ps, and the step at ss is 6.8%, because the MIM units are 22% larger at ss (cap high) while the gate part of the node is not.
+
+Cause. The waveforms of the shortened copy show that the next tap crosses VDD/2 only when the node has covered 75 to 85% of its swing (attempt 3 at tt and code 0, 1.7 V: 1.41 V on a rising node, 0.39 V on a falling one). At that moment the inverter must drive VDD/(2R), about 2.4 mA, into the resistor, and the hvt PMOS conducts 0.05 µA/um at 0.85 V at ss and −20 C (currents table), so a falling node must drop to a fixed distance below VDD instead of a fixed fraction of it. The tap-to-node part of the stage moves by 2 ps at most from 1.7 to 1.9 V at code 0, and the supply dependence sits in the node-to-tap part (at ss and code 0, 81 to 60 ps on a falling node and 61 to 51 ps on a rising one). The late crossing also makes every femtofarad on the node cost 0.5 to 0.6 ps, twice the 0.25 ps that 0.69 R gives, so that a 9.2 fF unit behind its switch adds 5.7 ps in attempt 2 although the resistor is at its lowest. A larger inverter does not help much, because its gate adds to the node in proportion to its current: wn from 4 to 16 um (wp 8 to 12 times wn) gave at best 4.6% at tt and 6.1% at ss, at τ near 120 ps at code 0.
+
+### Attempt 3
+
+The fixed units are removed, and the bank's switches are cut to 0.52 um per unit (about 1.3 kohm at full drive, from 790 and 4540 ohm um in the gm/ID tables). Each unit is then partly hidden behind its switch during an edge, so that the step and the delay at code 8 fall together while code 15 keeps enough range at ff. The inverter and the resistor are those of attempt 2. The netlist in spice/delay_block.spice is this attempt.
+
+| Corner | τ code 0 (ps) | τ code 8 (ps) | τ code 15 (ps) | sens. code 0 / 8 / 15 (%/100 mV) | step 0→1 (%) | skew at code 8 (ps) |
+|---|---|---|---|---|---|---|
+| tt | 89.2 | 127.2 | 164.8 | 5.5 / 6.2 / 6.2 | 4.3 | −2.8 |
+| ss | 110.4 | 174.5 | 233.4 | 6.8 / 8.5 / 8.5 | 5.1 | −36.9 |
+| ss_hot | 113.8 | 164.5 | 217.0 | 5.4 / 6.0 / 6.0 | 4.0 | 2.4 |
+| ff | 76.8 | 103.5 | 129.7 | 4.3 / 4.2 / 4.3 | 3.8 | 8.3 |
+
+Code 8 at tt (127.2 ps), code 0 at the slow corners (113.8 ps at ss_hot), code 15 at ff (129.7 ps) and the step (5.1% at ss) are met. Code 8 and code 15 leave about 1% each, 0.9 ps under 128.1 ps and 1.5 ps over 128.2 ps, and they move in opposite directions with the switch width. A change of the tap load by the combiner, or extraction, can use that up. The narrower switches cost sensitivity at codes 8 and 15 (8.5% at ss, against 7.6% in attempt 2), because their resistance carries the supply as the inverter's does. At ss the two edges' stage delays still differ by 37 ps at code 8.
+
+The supply sensitivity is still missed after attempt 3, with 4.3% at ff, 6.0% at ss_hot, 6.2% at tt and 8.5% at ss as its best figures against 4%. The cause is the PMOS threshold at ss and −20 C, which lies near VDD/2 for every PMOS that fits the idle budget (0.05, 0.15 and 0.09 µA/um at 0.85 V for hvt, svt at 0.2 um and svt at 0.25 um in the currents table). The lvt PMOS carries 11.7 µA/um there but leaks 390 nA/um at ff, 1.9 V and 85 C. With the node fixed near 120 fF by the 6% step and 9.2 fF units, and τ fixed at 122 ps, the resistor current at the crossing cannot be lowered, so the row needs a change of topology or of the idle budget.
+
+The lvt NMOS model leaks 3.7 nA/um at ff, 1.9 V and 85 C at a width of 8 um, against 0.9 nA/um at 4 um and 0.4 nA/um at 5 um, so the block's idle current depends on how the drawn device is extracted. The idle and power benches were not run on this netlist.
 
 ## Transmission-gate XNOR lost the slot
 
