@@ -9,7 +9,7 @@ PYTHON := .venv/bin/python
 CONFIG := signoff/scuwa.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all tx testmode trim tables fit-k sweep plot test pytest signoff clean
+.PHONY: all tx testmode trim tables fit-k sweep plot layout test pytest signoff clean
 
 all: test
 
@@ -45,6 +45,10 @@ fit-k: $(PYTHON)
 sweep: $(PYTHON)
 	$(SIM) delay_block --corner tt,ss,ss_hot,ff
 	for code in 0 15; do for corner in ss ff; do $(SIM) testmode --corner $$corner --at code=$$code; done; done
+
+# gds of the delay stage, build/layout/delay_block.gds
+layout: $(PYTHON)
+	$(PYTHON) scripts/layout_delay_block.py
 
 # pulse and spectrum at tt from the last sign-off run
 plot: $(PYTHON)
