@@ -7,6 +7,7 @@ COUNTS ?=
 BASE_PYTHON ?= /usr/bin/python3
 PYTHON := .venv/bin/python
 CONFIG := signoff/scuwa.toml
+CONFIGS := signoff/scuwa.toml signoff/delay_block.toml
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all tx testmode trim tables fit-k sweep plot layout test pytest signoff clean
@@ -19,15 +20,15 @@ $(PYTHON): requirements.txt
 	touch $(PYTHON)
 
 # whole transmitter from the trigger pin to 50 ohm
-tx: $(PYTHON)
+tx: $(PYTHON) layout
 	$(SIM) tx --corner $(CORNER) --at code=$(CODE) | $(PYTHON) scripts/show_tx.py --width $(WIDTH)
 
 # ring frequency in test mode
-testmode: $(PYTHON)
+testmode: $(PYTHON) layout
 	$(SIM) testmode --corner $(CORNER) --at code=$(CODE)
 
 # production trim on the transistor ring, or from tester counts in COUNTS
-trim: $(PYTHON)
+trim: $(PYTHON) layout
 ifeq ($(COUNTS),)
 	$(SIM) trim --corner $(CORNER)
 else
@@ -42,7 +43,7 @@ fit-k: $(PYTHON)
 	$(PYTHON) scripts/fit_k.py
 
 # delay block and ring at the code extremes, for the records in doc/design_notes.md
-sweep: $(PYTHON)
+sweep: $(PYTHON) layout
 	$(SIM) delay_block --corner tt,ss,ss_hot,ff
 	for code in 0 15; do for corner in ss ff; do $(SIM) testmode --corner $$corner --at code=$$code; done; done
 
@@ -57,11 +58,11 @@ plot: $(PYTHON)
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
-	signoff run $(CONFIG)
+signoff: $(PYTHON) layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: pytest
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+test: pytest layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,6 +1,6 @@
 .subckt delay_chain n0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 n10 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd vss
 
-* blocks
+* blocks, abutted as drawn, so each node's wire is inside the drawn block
 xblock1 n0 tap1 n1 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd vss delay_block
 xblock2 n1 tap2 n2 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd vss delay_block
 xblock3 n2 tap3 n3 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd vss delay_block
@@ -11,16 +11,5 @@ xblock7 n6 tap7 n7 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd v
 xblock8 n7 tap8 n8 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd vss delay_block
 xblock9 n8 tap9 n9 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd vss delay_block
 xblock10 n9 tap10 n10 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd vss delay_block
-
-* estimated wire load, 2 fF a node between neighbouring blocks
-cwire_n1 n1 vss 2f
-cwire_n2 n2 vss 2f
-cwire_n3 n3 vss 2f
-cwire_n4 n4 vss 2f
-cwire_n5 n5 vss 2f
-cwire_n6 n6 vss 2f
-cwire_n7 n7 vss 2f
-cwire_n8 n8 vss 2f
-cwire_n9 n9 vss 2f
 
 .ends
