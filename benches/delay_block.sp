@@ -29,13 +29,40 @@ clead_tap lead_tap 0 6f
 * chain with its real tap loads and a copy of block 1 as the end load
 .include ../spice/delay_chain.spice
 xchain n0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 n10 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0 delay_chain
-xcomb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 slot0 slot1 slot2 slot3 slot4 vdd 0 combiner
 xend n10 end_tap end_node tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0 delay_block
-cslot0 slot0 0 8f
-cslot1 slot1 0 8f
-cslot2 slot2 0 8f
-cslot3 slot3 0 8f
-cslot4 slot4 0 8f
+
+* readers, edge copies and slot stages; the slots are disabled, since only the readers load the taps
+xdriver1 read1 true1 comp1 vdd 0 pa_driver
+xdriver2 read2 true2 comp2 vdd 0 pa_driver
+xdriver3 read3 true3 comp3 vdd 0 pa_driver
+xdriver4 read4 true4 comp4 vdd 0 pa_driver
+xdriver5 read5 true5 comp5 vdd 0 pa_driver
+xdriver6 read6 true6 comp6 vdd 0 pa_driver
+xdriver7 read7 true7 comp7 vdd 0 pa_driver
+xdriver8 read8 true8 comp8 vdd 0 pa_driver
+xdriver9 read9 true9 comp9 vdd 0 pa_driver
+xdriver10 read10 true10 comp10 vdd 0 pa_driver
+xcomb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 read1 read2 read3 read4 read5 read6 read7 read8 read9 read10 true1 true2 true3 true4 true5 true6 true7 true8 true9 true10 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 0 0 0 0 0 gate0 gate1 gate2 gate3 gate4 vdd 0 combiner
+ctrue1 true1 0 10f
+ccomp1 comp1 0 10f
+ctrue2 true2 0 10f
+ccomp2 comp2 0 10f
+ctrue3 true3 0 10f
+ccomp3 comp3 0 10f
+ctrue4 true4 0 10f
+ccomp4 comp4 0 10f
+ctrue5 true5 0 10f
+ccomp5 comp5 0 10f
+ctrue6 true6 0 10f
+ccomp6 comp6 0 10f
+ctrue7 true7 0 10f
+ccomp7 comp7 0 10f
+ctrue8 true8 0 10f
+ccomp8 comp8 0 10f
+ctrue9 true9 0 10f
+ccomp9 comp9 0 10f
+ctrue10 true10 0 10f
+ccomp10 comp10 0 10f
 
 .control
 set num_threads=1
@@ -50,7 +77,7 @@ let index = 0
 foreach code 0 1 8 15
   alterparam code = $code
   reset
-  tran 1p 8.1n
+  tran 5p 8.1n
   let half = v(vdd)[0] / 2
   meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
   meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
@@ -79,7 +106,7 @@ foreach code 0 8 15
   alterparam code = $code
   alterparam supply = 1.7
   reset
-  tran 1p 8.1n
+  tran 5p 8.1n
   let half = v(vdd)[0] / 2
   meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
   meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
@@ -88,7 +115,7 @@ foreach code 0 8 15
   let slow[index] = taustage(rise_end - rise_start, fall_end - fall_start)
   alterparam supply = 1.9
   reset
-  tran 1p 8.1n
+  tran 5p 8.1n
   let half = v(vdd)[0] / 2
   meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
   meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n

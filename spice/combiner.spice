@@ -1,110 +1,131 @@
-.subckt combiner tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 slot0 slot1 slot2 slot3 slot4 vdd vss
+.subckt combiner tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 read1 read2 read3 read4 read5 read6 read7 read8 read9 read10 true1 true2 true3 true4 true5 true6 true7 true8 true9 true10 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 en0 en1 en2 en3 en4 gate0 gate1 gate2 gate3 gate4 vdd vss
 
-* every pmos here is hvt, because svt leaks 12 to 16 nA/um at ff, 1.9 V and 85 C
+* readers, the only load on every tap
+* the reader's threshold decides where the rc-shaped tap edge is read; wp/wn 3.3 evens the
+* two trigger edges' gate widths, because the true and complement copies behind it have
+* opposite rise and fall delays (hvt 13.5 against 3 gave 19 ps of split at tt)
+* hvt, off at rest across the full supply (82 pA/um against 48 nA/um svt at ff)
+xreadp1 read1 tap1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xreadn1 read1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreadp2 read2 tap2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xreadn2 read2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreadp3 read3 tap3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xreadn3 read3 tap3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreadp4 read4 tap4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xreadn4 read4 tap4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreadp5 read5 tap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xreadn5 read5 tap5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreadp6 read6 tap6 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xreadn6 read6 tap6 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreadp7 read7 tap7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xreadn7 read7 tap7 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreadp8 read8 tap8 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xreadn8 read8 tap8 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreadp9 read9 tap9 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xreadn9 read9 tap9 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xreadp10 read10 tap10 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58
+xreadn10 read10 tap10 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* two inverters on every tap, the first being the only load that a tap sees
-* the rc-shaped tap edges last 60 to 100 ps, so the slot logic reads only these sharpened copies
-* the first inverter's threshold decides where a tap edge is read; wp/wn 4.5 evens the two trigger
-* edges' slot widths at tt and ss_hot, where 4 gave 141 and 105 ps and 3.3 gave 140 and 89 ps
-xfirstp1 tap1_b tap1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.91 as=3.91 pd=27.6 ps=27.6
-xfirstn1 tap1_b tap1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondp1 tap1_t tap1_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsecondn1 tap1_t tap1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfirstp2 tap2_b tap2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.91 as=3.91 pd=27.6 ps=27.6
-xfirstn2 tap2_b tap2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondp2 tap2_t tap2_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsecondn2 tap2_t tap2_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfirstp3 tap3_b tap3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.91 as=3.91 pd=27.6 ps=27.6
-xfirstn3 tap3_b tap3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondp3 tap3_t tap3_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsecondn3 tap3_t tap3_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfirstp4 tap4_b tap4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.91 as=3.91 pd=27.6 ps=27.6
-xfirstn4 tap4_b tap4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondp4 tap4_t tap4_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsecondn4 tap4_t tap4_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfirstp5 tap5_b tap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.91 as=3.91 pd=27.6 ps=27.6
-xfirstn5 tap5_b tap5 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondp5 tap5_t tap5_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsecondn5 tap5_t tap5_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfirstp6 tap6_b tap6 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.91 as=3.91 pd=27.6 ps=27.6
-xfirstn6 tap6_b tap6 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondp6 tap6_t tap6_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsecondn6 tap6_t tap6_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfirstp7 tap7_b tap7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.91 as=3.91 pd=27.6 ps=27.6
-xfirstn7 tap7_b tap7 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondp7 tap7_t tap7_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsecondn7 tap7_t tap7_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfirstp8 tap8_b tap8 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.91 as=3.91 pd=27.6 ps=27.6
-xfirstn8 tap8_b tap8 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondp8 tap8_t tap8_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsecondn8 tap8_t tap8_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfirstp9 tap9_b tap9 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.91 as=3.91 pd=27.6 ps=27.6
-xfirstn9 tap9_b tap9 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondp9 tap9_t tap9_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsecondn9 tap9_t tap9_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xfirstp10 tap10_b tap10 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=3.91 as=3.91 pd=27.6 ps=27.6
-xfirstn10 tap10_b tap10 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsecondp10 tap10_t tap10_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xsecondn10 tap10_t tap10_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* slot stages, slot j = tap(2j+1) xnor tap(2j+2), formed next to the finger
+* node s is not(a.b + a_c.b_c) from the true copies (a, b) and complement copies (a_c, b_c);
+* each stack has its own foot, because a shared foot took the idle stack's mid-node charge on
+* one trigger edge only and narrowed that edge's pulse by 20 ps at ss_hot
+* stacks sized for a gate top of 0.95 vdd at ss_hot, 1.7 V with 60 ps copy edges
+xtruen0a slot0 true1 truestack0 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xtruen0b truestack0 true2 truefoot0 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xcompn0a slot0 comp1 compstack0 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xcompn0b compstack0 comp2 compfoot0 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+* enable feet, twice a stack device; the enable is static
+xtruefoot0 truefoot0 en0 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=19.57 pd=91.16 ps=136.7
+xcompfoot0 compfoot0 en0 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=19.57 pd=91.16 ps=136.7
+* pull-up as two mirrored halves, so that the closing device finds the same inner charge
+* on either trigger edge; svt, because at rest every off device here has its parallel
+* partner on and both ends at vdd
+xupp0a upper0 true1 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp0b upper0 true2 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp0c slot0 comp1 upper0 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp0d slot0 comp2 upper0 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp0a lower0 comp1 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp0b lower0 comp2 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp0c slot0 true1 lower0 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp0d slot0 true2 lower0 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+* keeper, holds s high while the feet are off; minimum, it only fights leakage
+xkeep0 slot0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* finger gate driver; hvt pmos, off at rest across the full supply
+* nmos holds the gate down against the drain's miller kick
+xgatep0 gate0 slot0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.15 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xgaten0 gate0 slot0 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-* slots as aoi22 and an inverter: slot = (odd and even) or (not odd and not even)
-* on either trigger edge a slot opens with a rising input on one pull-down stack and closes
-* with a falling input on the same stack, and both inputs of a stack have passed the same
-* number of inverters, so the width holds on both edges
-* stacks are doubled and the hvt pull-up is four times the pull-down
-xtruen0a closed0 tap1_t truestack0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtruen0b truestack0 tap2_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfalsen0a closed0 tap1_b falsestack0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfalsen0b falsestack0 tap2_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtruep0a pullup0 tap1_t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xtruep0b pullup0 tap2_t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xfalsep0a closed0 tap1_b pullup0 vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xfalsep0b closed0 tap2_b pullup0 vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xslotp0 slot0 closed0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xslotn0 slot0 closed0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtruen1a slot1 true3 truestack1 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xtruen1b truestack1 true4 truefoot1 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xcompn1a slot1 comp3 compstack1 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xcompn1b compstack1 comp4 compfoot1 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xtruefoot1 truefoot1 en1 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=19.57 pd=91.16 ps=136.7
+xcompfoot1 compfoot1 en1 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=19.57 pd=91.16 ps=136.7
+xupp1a upper1 true3 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp1b upper1 true4 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp1c slot1 comp3 upper1 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp1d slot1 comp4 upper1 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp1a lower1 comp3 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp1b lower1 comp4 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp1c slot1 true3 lower1 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp1d slot1 true4 lower1 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xkeep1 slot1 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatep1 gate1 slot1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.15 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xgaten1 gate1 slot1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-xtruen1a closed1 tap3_t truestack1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtruen1b truestack1 tap4_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfalsen1a closed1 tap3_b falsestack1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfalsen1b falsestack1 tap4_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtruep1a pullup1 tap3_t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xtruep1b pullup1 tap4_t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xfalsep1a closed1 tap3_b pullup1 vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xfalsep1b closed1 tap4_b pullup1 vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xslotp1 slot1 closed1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xslotn1 slot1 closed1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtruen2a slot2 true5 truestack2 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xtruen2b truestack2 true6 truefoot2 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xcompn2a slot2 comp5 compstack2 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xcompn2b compstack2 comp6 compfoot2 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xtruefoot2 truefoot2 en2 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=19.57 pd=91.16 ps=136.7
+xcompfoot2 compfoot2 en2 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=19.57 pd=91.16 ps=136.7
+xupp2a upper2 true5 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp2b upper2 true6 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp2c slot2 comp5 upper2 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp2d slot2 comp6 upper2 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp2a lower2 comp5 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp2b lower2 comp6 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp2c slot2 true5 lower2 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp2d slot2 true6 lower2 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xkeep2 slot2 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatep2 gate2 slot2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.15 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xgaten2 gate2 slot2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-xtruen2a closed2 tap5_t truestack2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtruen2b truestack2 tap6_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfalsen2a closed2 tap5_b falsestack2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfalsen2b falsestack2 tap6_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtruep2a pullup2 tap5_t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xtruep2b pullup2 tap6_t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xfalsep2a closed2 tap5_b pullup2 vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xfalsep2b closed2 tap6_b pullup2 vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xslotp2 slot2 closed2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xslotn2 slot2 closed2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtruen3a slot3 true7 truestack3 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xtruen3b truestack3 true8 truefoot3 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xcompn3a slot3 comp7 compstack3 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xcompn3b compstack3 comp8 compfoot3 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xtruefoot3 truefoot3 en3 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=19.57 pd=91.16 ps=136.7
+xcompfoot3 compfoot3 en3 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=19.57 pd=91.16 ps=136.7
+xupp3a upper3 true7 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp3b upper3 true8 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp3c slot3 comp7 upper3 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp3d slot3 comp8 upper3 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp3a lower3 comp7 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp3b lower3 comp8 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp3c slot3 true7 lower3 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp3d slot3 true8 lower3 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xkeep3 slot3 en3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatep3 gate3 slot3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.15 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xgaten3 gate3 slot3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-xtruen3a closed3 tap7_t truestack3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtruen3b truestack3 tap8_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfalsen3a closed3 tap7_b falsestack3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfalsen3b falsestack3 tap8_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtruep3a pullup3 tap7_t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xtruep3b pullup3 tap8_t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xfalsep3a closed3 tap7_b pullup3 vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xfalsep3b closed3 tap8_b pullup3 vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xslotp3 slot3 closed3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xslotn3 slot3 closed3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-xtruen4a closed4 tap9_t truestack4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtruen4b truestack4 tap10_t vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfalsen4a closed4 tap9_b falsestack4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfalsen4b falsestack4 tap10_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtruep4a pullup4 tap9_t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xtruep4b pullup4 tap10_t vdd vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xfalsep4a closed4 tap9_b pullup4 vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xfalsep4b closed4 tap10_b pullup4 vdd sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xslotp4 slot4 closed4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xslotn4 slot4 closed4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtruen4a slot4 true9 truestack4 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xtruen4b truestack4 true10 truefoot4 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xcompn4a slot4 comp9 compstack4 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xcompn4b compstack4 comp10 compfoot4 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xtruefoot4 truefoot4 en4 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=19.57 pd=91.16 ps=136.7
+xcompfoot4 compfoot4 en4 vss vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 ad=13.05 as=19.57 pd=91.16 ps=136.7
+xupp4a upper4 true9 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp4b upper4 true10 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp4c slot4 comp9 upper4 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xupp4d slot4 comp10 upper4 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp4a lower4 comp9 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp4b lower4 comp10 vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp4c slot4 true9 lower4 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xlowp4d slot4 true10 lower4 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.15 ad=6.525 as=13.05 pd=45.58 ps=91.16
+xkeep4 slot4 en4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgatep4 gate4 slot4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=100 l=0.15 ad=14.5 as=17.4 pd=102.9 ps=123.5
+xgaten4 gate4 slot4 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 .ends
