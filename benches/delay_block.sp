@@ -8,6 +8,8 @@ scuwa delay_block: tau at codes 0, 8 and 15 and supply sensitivity
 .param tb3={floor(code/8)-2*floor(code/16)}
 
 vsupply vdd 0 {supply}
+* the chain's own supply, so that its energy is read apart from the readers
+vchain chain_vdd 0 {supply}
 
 * code bits and complements, as the trigger block buffers them
 vt0 tune0 0 {tb0*supply}
@@ -28,7 +30,7 @@ clead_tap lead_tap 0 6f
 
 * chain with its real tap loads and a copy of block 1 as the end load
 .include ../spice/delay_chain.spice
-xchain n0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 n10 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0 delay_chain
+xchain n0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 n10 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b chain_vdd 0 delay_chain
 xend n10 end_tap end_node tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0 delay_block
 
 * readers, edge copies and slot stages; the slots are disabled, since only the readers load the taps
@@ -66,13 +68,14 @@ ccomp10 comp10 0 10f
 
 .control
 set num_threads=1
-save v(tap2) v(tap8) v(tap3) v(tap4) v(vdd)
+save v(tap2) v(tap8) v(tap3) v(tap4) v(vdd) i(vchain)
 
 * tau is the mean stage delay from tap 2 to tap 8 over both edges
 define taustage(a, b) (a + b) / 12
 
 let tau = vector(4)
 let skew = vector(4)
+let energy = vector(4)
 let index = 0
 foreach code 0 1 8 15
   alterparam code = $code
@@ -87,6 +90,9 @@ foreach code 0 1 8 15
   meas tran odd_end when v(tap4)=$&half cross=1 td=0.2n
   let tau[index] = 1e12 * taustage(rise_end - rise_start, fall_end - fall_start)
   let skew[index] = 1e12 * (odd_end - odd_start) - tau[index]
+  * ten blocks, each passing one rising and one falling edge
+  meas tran chain_charge integ i(vchain) from=0.1n to=8.1n
+  let energy[index] = -1e12 * chain_charge * v(vdd)[0] / 20
   let index = index + 1
 end
 let tau0_ps = tau[0]
@@ -95,7 +101,9 @@ let tau15_ps = tau[3]
 let step0_pct = 100 * (tau[1] - tau[0]) / tau[0]
 let skew8_ps = skew[2]
 let range_ratio = tau[3] / tau[0]
-print tau0_ps tau8_ps tau15_ps step0_pct skew8_ps range_ratio
+let energy8_pj = energy[2]
+let energy15_pj = energy[3]
+print tau0_ps tau8_ps tau15_ps step0_pct skew8_ps range_ratio energy8_pj energy15_pj
 
 * supply sensitivity from 1.7 to 1.9 V, against the mean of both ends
 setplot const

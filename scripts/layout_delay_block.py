@@ -8,17 +8,17 @@ import gdstk
 
 # device sizes, which lvs holds to the delay_block netlist
 INVERTER = {
-    "fingers": 8,
-    "n": {"width": 8.0, "length": 0.15, "flavour": "lvt"},
-    "p": {"width": 96.0, "length": 0.15, "flavour": "hvt"},
+    "fingers": 4,
+    "n": {"width": 4.0, "length": 0.15, "flavour": "lvt"},
+    "p": {"width": 48.0, "length": 0.15, "flavour": "hvt"},
 }
 SWITCHES = [
-    {"fingers": 1, "n": {"width": 0.52, "length": 0.15, "flavour": "lvt"}, "p": {"width": 0.52, "length": 0.35, "flavour": "lvt"}},
-    {"fingers": 1, "n": {"width": 1.04, "length": 0.15, "flavour": "lvt"}, "p": {"width": 1.04, "length": 0.35, "flavour": "lvt"}},
-    {"fingers": 2, "n": {"width": 2.08, "length": 0.15, "flavour": "lvt"}, "p": {"width": 2.08, "length": 0.35, "flavour": "lvt"}},
-    {"fingers": 4, "n": {"width": 4.16, "length": 0.15, "flavour": "lvt"}, "p": {"width": 4.16, "length": 0.35, "flavour": "lvt"}},
+    {"fingers": 1, "n": {"width": 0.42, "length": 0.25, "flavour": "lvt"}, "p": {"width": 0.42, "length": 0.5, "flavour": "lvt"}},
+    {"fingers": 1, "n": {"width": 0.84, "length": 0.25, "flavour": "lvt"}, "p": {"width": 0.84, "length": 0.5, "flavour": "lvt"}},
+    {"fingers": 2, "n": {"width": 1.68, "length": 0.25, "flavour": "lvt"}, "p": {"width": 1.68, "length": 0.5, "flavour": "lvt"}},
+    {"fingers": 4, "n": {"width": 3.36, "length": 0.25, "flavour": "lvt"}, "p": {"width": 3.36, "length": 0.5, "flavour": "lvt"}},
 ]
-RESISTOR = {"width": 5.73, "length": 11.46, "count": 2}
+RESISTOR = {"width": 1.41, "length": 2.82, "count": 4}
 MIM_SIDE = 2.0
 FIXED_UNITS = 0
 BANK_UNITS = [1, 2, 4, 8]
@@ -53,11 +53,12 @@ MARKER = {"lvt": LVTN, "hvt": HVTP, "svt": None}
 GRID = 0.005
 GAP = 1.2              # between the n and p diffusions of a stack
 CONTACT_REGION = 0.29  # source or drain between two gates
+STRIP = 0.23           # met1 on a source or drain, the narrowest that encloses its mcons
 HEAD = 2.08            # resistor head beyond the body, as the kit's generator draws it
 STRAP = 0.4            # met2 straps and code buses
 RAIL = 0.6
 BUS_PITCH = 0.8
-TRACK = 0.4            # met4 tracks of the capacitor array
+TRACK = 0.3            # met4 tracks of the capacitor array
 TRACK_PITCH = 0.8
 ROW_GAP = 1.0
 EDGE = 1.5             # capacitors to the left and right edges
@@ -152,7 +153,7 @@ def diffusion_column(canvas, x, y0, y1):
     canvas.box(LI, x - 0.085, y0 - 0.01, x + 0.085, y1 + 0.01)
     rows = canvas.cuts(MCON, 0.17, 0.19, x - 0.085, y0 + 0.07, x + 0.085, y1 - 0.07)
     bottom, top = rows[0] - 0.145, rows[-1] + 0.145
-    canvas.box(MET1, x - 0.145, bottom, x + 0.145, top)
+    canvas.box(MET1, x - STRIP / 2, bottom, x + STRIP / 2, top)
     return bottom, top
 
 
@@ -290,7 +291,8 @@ def draw(out):
     column_pitch = MIM_SIDE + channel
     row_pitch = MIM_SIDE + ROW_GAP
     array_width = (columns + 2) * column_pitch - channel
-    width = snap(max(2 * EDGE + array_width, devices_right + 1.0))
+    # capm.11 keeps every unit 1.34 um from the vss strap at the left edge, which is unrelated metal3
+    width = snap(max(2 * EDGE + 1.4 + array_width, devices_right + 1.0))
     x_array = width - EDGE - array_width
 
     # y positions, with in, tap and node at 0
@@ -341,11 +343,11 @@ def draw(out):
     canvas.box(MET2, 0, -STRAP / 2, x_in + 0.16, STRAP / 2)
     canvas.label(MET2, "in", 0.3, 0)
     for x in strips[1::2]:
-        canvas.box(MET1, x - 0.145, n_top - n_width + 0.05, x + 0.145, p_bottom + p_width - 0.05)
+        canvas.box(MET1, x - STRIP / 2, n_top - n_width + 0.05, x + STRIP / 2, p_bottom + p_width - 0.05)
         via1(canvas, x, 0, 0.29)
     for x in strips[0::2]:
-        canvas.box(MET1, x - 0.145, y_ptap - 0.16, x + 0.145, n_top - 0.2)
-        canvas.box(MET1, x - 0.145, p_bottom + 0.2, x + 0.145, y_ntap + 0.16)
+        canvas.box(MET1, x - STRIP / 2, y_ptap - 0.16, x + STRIP / 2, n_top - 0.2)
+        canvas.box(MET1, x - STRIP / 2, p_bottom + 0.2, x + STRIP / 2, y_ntap + 0.16)
         for y in (y_ptap, y_ntap):
             mcon(canvas, x, y)
             via1(canvas, x, y, 0.29)
@@ -397,7 +399,7 @@ def draw(out):
         _, p_gates, p_extents = mos(canvas, "p", switch["p"], x_switch[bit], p_bottom, p_bottom + p_width,
                                     switch["fingers"], pitch)
         for x, n_extent, p_extent in zip(strips, n_extents, p_extents):
-            canvas.box(MET1, x - 0.145, n_extent[0], x + 0.145, p_extent[1])
+            canvas.box(MET1, x - STRIP / 2, n_extent[0], x + STRIP / 2, p_extent[1])
         x, y = gate_bar(canvas, n_gates, switch["n"]["length"], n_top - n_width, below=True)
         canvas.box(MET1, x - 0.145, y_tune[bit] - 0.16, x + 0.145, y)
         via1(canvas, x, y_tune[bit])

@@ -1,40 +1,43 @@
 .subckt delay_block in tap node tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd vss
 
 * inverter
-* hvt pmos at 0.08 nA/um off at ff, 1.9 V and 85 C (currents table), drawn as 8 fingers of 12 um
-* 96 um holds the two edges within 9 ps of each other at tt, ss_hot and ff, and its gate is most of the node's fixed part
-xinvp tap in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=96 l=0.15 ad=13.92 as=17.4 pd=98.32 ps=122.9
-* lvt nmos for 28 uA/um at half of 1.7 V at ss and -20 C, against 9 uA/um for svt (currents table), 2 fingers of 4 um
-xinvn tap in vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* sized against the extraction: half the width of the first drawn cut, because its gate and its
+* tap wiring were most of the energy outside the bank (Design notes, RC delay stage against its budgets)
+* hvt pmos at 0.08 nA/um off at ff, 1.9 V and 85 C (currents table), drawn as 4 fingers of 12 um
+xinvp tap in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=48 l=0.15 ad=6.96 as=10.44 pd=49.16 ps=73.74
+* lvt nmos for 28 uA/um at half of 1.7 V at ss and -20 C, against 9 uA/um for svt (currents table), 4 fingers of 1 um
+xinvn tap in vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
 * stage resistor
-* two 5.73 um wide with two squares each, 361 ohm together, the lowest that the kit's widths allow
-xres0 tap node vss sky130_fd_pr__res_high_po_5p73 l=11.46
-xres1 tap node vss sky130_fd_pr__res_high_po_5p73 l=11.46
+* four 1.41 um wide with two squares each, 232 ohm together; the narrow bodies keep most of the
+* poly's own capacitance off the tap and the node, which the 5.73 um width did not
+xres0 tap node vss sky130_fd_pr__res_high_po_1p41 l=2.82
+xres1 tap node vss sky130_fd_pr__res_high_po_1p41 l=2.82
+xres2 tap node vss sky130_fd_pr__res_high_po_1p41 l=2.82
+xres3 tap node vss sky130_fd_pr__res_high_po_1p41 l=2.82
 
 * bank of fifteen 2 x 2 um units, no fixed unit
-* lvt switches of 0.52 um per unit, about 1.3 kohm at full drive (790 and 4540 ohm um, gm/id tables), so that
-* a unit is partly hidden during an edge, which holds the step to 5.1% at ss and code 8 to 127 ps at tt
-* switches of 1 um per unit gave 6.8% at ss and 152 ps at tt (Design notes, RC delay stage against its budgets)
+* lvt switches of 0.42 um per unit at the lengths 0.25 (n) and 0.5 um (p), so that a unit is partly
+* hidden during an edge; this holds the step at ss under 6% while code 15 keeps its range at ff
 * a bank node has no dc path, so the lvt devices cost no idle current
-xsw0n node tune0 bank0 vss sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
-xsw0p node tune0_b bank0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.52 l=0.35 ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xsw0n bank0 tune0 node vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsw0p bank0 tune0_b node vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcap0_0 bank0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-xsw1n node tune1 bank1 vss sky130_fd_pr__nfet_01v8_lvt w=1.04 l=0.15 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
-xsw1p node tune1_b bank1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.04 l=0.35 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
+xsw1n bank1 tune1 node vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xsw1p bank1 tune1_b node vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcap1_0 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcap1_1 bank1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-xsw2n node tune2 bank2 vss sky130_fd_pr__nfet_01v8_lvt w=2.08 l=0.15 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
-xsw2p node tune2_b bank2 vdd sky130_fd_pr__pfet_01v8_lvt w=2.08 l=0.35 ad=0.6032 as=0.6032 pd=4.74 ps=4.74
+xsw2n bank2 tune2 node vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.25 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+xsw2p bank2 tune2_b node vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.5 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
 xcap2_0 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcap2_1 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcap2_2 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcap2_3 bank2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-xsw3n node tune3 bank3 vss sky130_fd_pr__nfet_01v8_lvt w=4.16 l=0.15 ad=1.206 as=1.206 pd=8.9 ps=8.9
-xsw3p node tune3_b bank3 vdd sky130_fd_pr__pfet_01v8_lvt w=4.16 l=0.35 ad=1.206 as=1.206 pd=8.9 ps=8.9
+xsw3n bank3 tune3 node vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.25 ad=0.4872 as=0.7308 pd=4.52 ps=6.78
+xsw3p bank3 tune3_b node vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.5 ad=0.4872 as=0.7308 pd=4.52 ps=6.78
 xcap3_0 bank3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcap3_1 bank3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcap3_2 bank3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

@@ -49,7 +49,7 @@ Cause. The waveforms of the shortened copy show that the next tap crosses VDD/2 
 
 ### Attempt 3
 
-The fixed units are removed, and the bank's switches are cut to 0.52 um per unit (about 1.3 kohm at full drive, from 790 and 4540 ohm um in the gm/ID tables). Each unit is then partly hidden behind its switch during an edge, so that the step and the delay at code 8 fall together while code 15 keeps enough range at ff. The inverter and the resistor are those of attempt 2. The netlist in spice/delay_block.spice is this attempt.
+The fixed units are removed, and the bank's switches are cut to 0.52 um per unit (about 1.3 kohm at full drive, from 790 and 4540 ohm um in the gm/ID tables). Each unit is then partly hidden behind its switch during an edge, so that the step and the delay at code 8 fall together while code 15 keeps enough range at ff. The inverter and the resistor are those of attempt 2. This attempt was the first drawn cut, and the retune below replaces it.
 
 | Corner | τ code 0 (ps) | τ code 8 (ps) | τ code 15 (ps) | sens. code 0 / 8 / 15 (%/100 mV) | step 0→1 (%) | skew at code 8 (ps) |
 |---|---|---|---|---|---|---|
@@ -63,6 +63,35 @@ Code 8 at tt (127.2 ps), code 0 at the slow corners (113.8 ps at ss_hot), code 1
 The supply sensitivity is still missed after attempt 3, with 4.3% at ff, 6.0% at ss_hot, 6.2% at tt and 8.5% at ss as its best figures against 4%. The cause is the PMOS threshold at ss and −20 C, which lies near VDD/2 for every PMOS that fits the idle budget (0.05, 0.15 and 0.09 µA/um at 0.85 V for hvt, svt at 0.2 um and svt at 0.25 um in the currents table). The lvt PMOS carries 11.7 µA/um there but leaks 390 nA/um at ff, 1.9 V and 85 C. With the node fixed near 120 fF by the 6% step and 9.2 fF units, and τ fixed at 122 ps, the resistor current at the crossing cannot be lowered, so the row needs a change of topology or of the idle budget.
 
 The lvt NMOS model leaks 3.7 nA/um at ff, 1.9 V and 85 C at a width of 8 um, against 0.9 nA/um at 4 um and 0.4 nA/um at 5 um, so the block's idle current depends on how the drawn device is extracted. The idle and power benches were not run on this netlist.
+
+### Retune against the extraction
+
+Attempt 3 was sized on the schematic, and its extraction is slow and costly. Run as `signoff sim signoff/scuwa.toml delay_block --corner tt` on the commit that drew it (with this entry's bench), its τ at code 8 is 150.2 ps (127.2 ps on the schematic), with 5.9 / 6.7 / 6.8% per 100 mV at codes 0, 8 and 15, and each block takes 0.719 pJ per edge at code 15. The drawn wiring adds about 24 ps, mostly tap-to-VDD coupling along the 96 um PMOS (about 12 ps) and the wiring of the node and the next input (about 9 ps). The power bench at tt gives 441.4 µW with that block, against the specification's 400 µW.
+
+The retune keeps the topology, the port list and the drawing rules of attempt 3, and is sized on its own extraction. The inverter is halved to an hvt PMOS of 48 um (four fingers of 12 um) and an lvt NMOS of 4 um, because its gate and its tap wiring were the largest energy outside the bank. The resistor is four res_high_po_1p41 of two squares in parallel (232 ohm), whose narrow bodies carry much less poly capacitance than the 5.73 um width. The bank switches are lvt devices of 0.42 um per unit with lengths of 0.25 um (n) and 0.5 um (p), which hide each unit further during an edge and so hold the step at ss under 6% while code 15 keeps its range at ff. The met1 on the inverter's source and drain strips is narrowed to 0.23 um and the array's tracks to 0.3 um. The block measures 26.40 × 48.52 µm (1281 µm²), against 35.42 × 51.03 µm.
+
+| Device | Size |
+|---|---|
+| inverter PMOS, pfet_01v8_hvt | w 48 um (4 × 12 um), l 0.15 um |
+| inverter NMOS, nfet_01v8_lvt | w 4 um (4 × 1 um), l 0.15 um |
+| stage resistor, res_high_po_1p41 | 4 in parallel, l 2.82 um each, 232 ohm together |
+| bank switch of bit k, nfet_01v8_lvt and pfet_01v8_lvt | w 0.42 × 2^k um, l 0.25 um (n) and 0.5 um (p) |
+| bank units, cap_mim_m3_1 | 15 of 2 × 2 um in one array with 21 dummies |
+
+Extracted block, run as `signoff sim signoff/scuwa.toml delay_block --corner tt,ss,ss_hot,ff -j 2`:
+
+| Corner | τ code 0 (ps) | τ code 8 (ps) | τ code 15 (ps) | sens. code 0 / 8 / 15 (%/100 mV) | step 0→1 (%) | skew at code 8 (ps) |
+|---|---|---|---|---|---|---|
+| tt | 80.0 | 120.4 | 170.9 | 7.2 / 8.6 / 9.1 | 4.9 | 0.6 |
+| ss | 100.7 | 170.9 | 255.6 | 8.6 / 11.7 / 11.9 | 5.6 | −22.7 |
+| ss_hot | 105.1 | 158.0 | 228.1 | 7.3 / 8.4 / 9.1 | 4.4 | 5.6 |
+| ff | 68.4 | 96.7 | 130.6 | 5.9 / 6.4 / 6.5 | 4.5 | 9.9 |
+
+Code 8 at tt (120.4 ps, and 120.7 ps in the block's own row), code 0 at the slow corners (105.1 ps at ss_hot against 120.5 ps), code 15 at ff (130.6 ps against 128.2 ps) and the step (5.6% at ss) are met. The block takes 0.532 pJ per edge at code 15 and 0.389 pJ at code 8 at tt (energy15_pj and energy8_pj of the same bench, read from the chain's own supply). Twelve blocks at 10 MHz then draw about 64 µW at code 15, against about 86 µW for attempt 3. The power bench at tt, run as `signoff sim signoff/scuwa.toml power --corner tt` with the other blocks as they stand in the commit that adds this entry, gives 406.9 µW, so the rest of the transmitter takes about 343 µW and the 400 µW row is still missed by 6.9 µW.
+
+The energy is bought with supply sensitivity. At tt it rises from 6.7 to 8.6% at code 8, and at ss to 11.9%. With a smaller inverter the fixed loads (the reader, the tap wiring and the bank's wiring) take a larger share of the stage, so the inverter drives the resistor with less margin and the node must travel further before the next tap crosses VDD/2. The longer switches add their own supply dependence at codes 8 and 15. The bank and its wiring hold about 165 fF at code 15 whatever the inverter, so about half of the 0.53 pJ cannot be removed in this topology, and a smaller inverter would trade more sensitivity for a few percent of energy.
+
+The row reads the step from code 0 to 1, which is no longer the largest step. The narrow bit 0 switch hides its unit more than the wider switches hide theirs, and every unit is hidden less once the node slows at the higher codes. An exploratory deck outside the project (a seven-block copy of this bench's chain with its readers and edge copies, which gives the same τ as the bench at every corner, run at codes 0 to 4, 7 to 9, 14 and 15) gave steps at ss of 6.9, 6.1 and 7.4% from code 1 to 4, where the trimmed code lies, and 6.9% from 8 to 9. The largest steps were 5.8% at tt (8 to 9), 5.7% at ss_hot and 5.1% at ff. The half-step share of the band budget is therefore exceeded at ss. The off-state leakage from the currents table is 3.9 nA for the PMOS and 1.5 nA for the NMOS at ff, 1.9 V and 85 C, and the idle bench was not run.
 
 ## Transmission-gate XNOR lost the slot
 
