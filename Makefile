@@ -10,7 +10,7 @@ CONFIG := signoff/scuwa.toml
 CONFIGS := signoff/scuwa.toml signoff/delay_block.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all tx testmode trim tables fit-k sweep plot layout test pytest signoff clean
+.PHONY: all tx testmode trim tables fit-k sweep crossings plot layout test pytest signoff clean
 
 all: test
 
@@ -46,6 +46,10 @@ fit-k: $(PYTHON)
 sweep: $(PYTHON) layout
 	$(SIM) delay_block --corner tt,ss,ss_hot,ff
 	for code in 0 15; do for corner in ss ff; do $(SIM) testmode --corner $$corner --at code=$$code; done; done
+
+# each block's shortest bench at the corner crossings, for the records in doc/design_notes.md
+crossings: $(PYTHON) layout
+	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
 # gds of the delay stage, build/layout/delay_block.gds
 layout: $(PYTHON)

@@ -31,12 +31,7 @@ def main():
     for temp in temperatures():
         for label, supply, step in CASES:
             name = f"band_{label}_{temp:g}c".replace("-", "m")
-            if step:
-                # a step lands in the first pulse only, so each edge leads once
-                pulses = [transmit.transmit(f"{name}_{edge}", code, supply=supply, temp=temp,
-                                            first=edge, step_mv=step)[0] for edge in ("rise", "fall")]
-            else:
-                pulses = transmit.transmit(name, code, supply=supply, temp=temp)
+            pulses = transmit.transmit(name, code, supply=supply, temp=temp, step_mv=step)
             for p in pulses:
                 band = p["band"]
                 print(f"# {temp:g} C {label} {p['edge']}: {band.low_ghz:.4f} to {band.high_ghz:.4f} GHz, "

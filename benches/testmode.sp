@@ -10,13 +10,14 @@ xdut trig tune0 tune1 tune2 tune3 width0 width1 tx_en test_en test_out drain rfo
 .control
 set num_threads=1
 save v(test_out) v(vss) v(vdd_port)
-tran 50p 420n
+* the row needs the first divided edge within 200 ns; the ring is read over the two divided
+* periods that follow it, which fit at code 15 and ss (79 ns each)
+tran 50p 210n
 let half = v(vdd_port)[0] / 2
 meas tran first_edge when v(test_out)=$&half cross=1 from=5.3n
-meas tran divided_start when v(test_out)=$&half rise=1 from=5.3n
-meas tran divided_end when v(test_out)=$&half rise=5 from=5.3n
+meas tran divided_end when v(test_out)=$&half cross=5 from=5.3n
 let start_ns = 1e9 * (first_edge - 5.3e-9)
-let ring_mhz = 1e-6 * 16 * 4 / (divided_end - divided_start)
+let ring_mhz = 1e-6 * 16 * 2 / (divided_end - first_edge)
 print start_ns ring_mhz
 .endc
 .end

@@ -22,6 +22,7 @@ GATES = [f"v(xdut.gate{k})" for k in range(5)]
 # the fingers drive from about 0.8 to 1.9 ns after a trigger edge, so a step ramping from
 # 1.1 ns after the edge crosses the middle of the pulse
 STEP_AT = 3.2e-9
+EDGE_GAP = 10e-9
 
 
 class SimulationError(RuntimeError):
@@ -67,8 +68,8 @@ def ngspice(name, text):
     (RUN / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Simulation interrupted", done.stdout, re.M):
         raise SimulationError(f"ngspice failed on {name}, see {name}.log")
-    # measure errors reach stderr only
-    errors = re.findall(r"^.*\berror\b.*$", done.stderr, re.M | re.I)
+    # measure errors reach stderr only; a ring search's probe of a piece of its run may miss
+    errors = [line for line in re.findall(r"^.*\berror\b.*$", done.stderr, re.M | re.I) if "probe_last" not in line]
     if errors:
         raise SimulationError(f"ngspice on {name}: {errors[0].strip()} (see {name}.log)")
     return done.stdout
@@ -77,23 +78,21 @@ def ngspice(name, text):
 def transmit(name, code, supply=None, temp=None, first="rise", step_mv=0):
     """Two pulses 10 ns apart from opposite edges, the first edge as given.
 
-    With a supply step the run stops after the first pulse, in whose middle the step lands,
-    and only that pulse is returned.
+    With a supply step, a step lands in the middle of each pulse; the source ramps back
+    between them, so that both pulses start from the same supply.
     """
     supply = VDD if supply is None else supply
     low, high = (0, supply) if first == "rise" else (supply, 0)
     params = {"code": code, "width": 2, "tx_en": 1, "test_en": 0, "vdd": supply}
     body = [f"vtrig trig_src 0 pwl(0 {low} 2n {low} 2.1n {high} 12n {high} 12.1n {low})"]
-    windows = WINDOWS
-    stop = "21n"
+    steps = []
     if step_mv:
-        params.update({"step_v": step_mv / 1000, "step_at": f"{STEP_AT * 1e9:g}n"})
-        windows = WINDOWS[:1]
-        stop = "11.6n"
+        steps = [STEP_AT, STEP_AT + EDGE_GAP]
+        params.update({"step_v": step_mv / 1000, "step_at": f"{steps[0] * 1e9:g}n", "step2_at": f"{steps[1] * 1e9:g}n"})
     vectors = " ".join(["v(antenna)", "v(vdd_port)", "v(vss)"] + GATES)
     body += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"save {vectors}",
-             f"tran 5p {stop}",
+             "tran 5p 21n",
              f"wrdata {name}.txt {vectors}",
              ".endc"]
     ngspice(name, deck(name, params, body, temp))
@@ -103,12 +102,16 @@ def transmit(name, code, supply=None, temp=None, first="rise", step_mv=0):
     gates = [data[gate] - data["v(vss)"] for gate in GATES]
     edges = (first, "fall" if first == "rise" else "rise")
     pulses = []
-    for edge, (start, stop_time) in zip(edges, windows):
-        band, energy = pulse.pulse_band(t, data["v(antenna)"], start, stop_time)
-        widths, tau = pulse.slot_widths(t, gates, supply / 2, start, stop_time)
-        moved = 1e3 * abs(np.interp(STEP_AT + 0.5e-9, t, port) - np.interp(STEP_AT, t, port)) if step_mv else 0.0
+    for index, (edge, (start, stop)) in enumerate(zip(edges, WINDOWS)):
+        band, energy = pulse.pulse_band(t, data["v(antenna)"], start, stop)
+        widths, tau = pulse.slot_widths(t, gates, supply / 2, start, stop)
+        top = min(pulse.peak(t, gate, start, stop) for gate in gates) / supply
+        moved = 0.0
+        if steps:
+            at = steps[index]
+            moved = 1e3 * abs(np.interp(at + 0.5e-9, t, port) - np.interp(at, t, port))
         pulses.append({"edge": edge, "band": band, "energy_pj": energy, "port_step_mv": moved,
-                       "gate_widths_ps": [1e12 * w for w in widths], "tau_ps": 1e12 * tau})
+                       "gate_widths_ps": [1e12 * w for w in widths], "tau_ps": 1e12 * tau, "gate_top": top})
     return pulses
 
 
@@ -119,6 +122,8 @@ SLOPE = 0.05
 # the ring's period at code 8 stays under 5 ns at every corner, temperature and supply; a
 # longer one leaves the first measure without its ninth crossing, and the search fails
 PERIOD8_BOUND = 5e-9
+# the shortest period at code 8, where a run may first stop to look for its last crossing
+PERIOD8_GUESS = 2.5e-9
 # a code adds at most 6% of tau0 to every stage (delay_step), so code c's period is at most
 # period8 (1 + 0.07 (c - 8)), and a code under 8 at most period8
 STEP_BOUND = 0.07
@@ -128,17 +133,35 @@ LONGEST_SEARCH = 6
 
 
 def _measure_ring(half):
-    """Control lines that run the ring at code $trial with the period bound $bound.
+    """Control lines that run the ring at code $trial until four divided periods are in.
 
     Crossings 1 and 9 of the divided output after SETTLE are four divided periods apart
-    whatever its duty cycle; the stop leaves room for half a divided period before the first.
-    Both are cleared to -1 first, so a failed measure shows as -1 and not as the last code's.
+    whatever its duty cycle. The transient runs in pieces of one divided period from the
+    expected end ($guess is a period at or under the expected one) and stops once the ninth
+    crossing is in; $bound, the longest period the code can have, caps it. Both crossings
+    are cleared to -1 first, so a failed measure shows as -1 and not as the last code's.
     """
     return ["  alterparam code = $trial",
             "  reset",
+            "  delete all",
+            f"  let stopat = {SETTLE} + 4.5 * 16 * $guess",
             f"  let stop = {SETTLE} + 4.6 * 16 * $bound",
             "  set stop = \"$&stop\"",
+            "  set stopat = \"$&stopat\"",
+            "  stop when time > $stopat",
             "  tran 50p $stop",
+            "  let probe_last = -1",
+            f"  meas tran probe_last when v(test_out)={half} cross=9 from={SETTLE}",
+            "  while probe_last < 0 and stopat < stop",
+            "    delete all",
+            "    let stopat = stopat + 16 * $guess",
+            "    set stopat = \"$&stopat\"",
+            "    stop when time > $stopat",
+            "    resume",
+            "    let probe_last = -1",
+            f"    meas tran probe_last when v(test_out)={half} cross=9 from={SETTLE}",
+            "  end",
+            "  delete all",
             "  let first = -1",
             "  let last = -1",
             f"  meas tran first when v(test_out)={half} cross=1 from={SETTLE}",
@@ -165,11 +188,12 @@ def ring_search(name, k, supply=None, temp=None):
             f"let target_period = {target_period:.9e}",
             "let above = -1", "let below = 16", "let tries = 0",
             "let code = 8", "let last_code = -1", "let last_period = 0", "let period8 = 0",
-            f"let bound = {PERIOD8_BOUND}", "let slope = 0",
+            f"let bound = {PERIOD8_BOUND}", f"let guess = {PERIOD8_GUESS}", "let slope = 0",
             f"while below - above > 1 and tries < {LONGEST_SEARCH}",
             "  let tries = tries + 1",
             "  set trial = \"$&code\"",
-            "  set bound = \"$&bound\""]
+            "  set bound = \"$&bound\"",
+            "  set guess = \"$&guess\""]
     body += _measure_ring(supply / 2)
     body += ["  let period = $period",
              "  if period <= 0",
@@ -199,6 +223,11 @@ def ring_search(name, k, supply=None, temp=None):
              "    end",
              "    if next > below - 1",
              "      let next = below - 1",
+             "    end",
+             # a slope measured between two codes may be off by a code, so the guess is a code early
+             "    let guess = period + slope * (next - code - 1)",
+             "    if guess < 0.5 * period8",
+             "      let guess = 0.5 * period8",
              "    end",
              "    let bound = 1.1 * period8",
              "    if next > 8",

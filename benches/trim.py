@@ -39,6 +39,7 @@ def main():
     print(f"gate_width_ps = {min(min(p['gate_widths_ps']) for p in pair):.4g}")
     print(f"tau_ps = {min(p['tau_ps'] for p in pair):.4g}")
     print(f"gate_width_tau = {min(min(p['gate_widths_ps']) / p['tau_ps'] for p in pair):.4g}")
+    print(f"gate_top_vdd = {min(p['gate_top'] for p in pair):.4g}")
 
 
 if __name__ == "__main__":

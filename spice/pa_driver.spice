@@ -7,16 +7,17 @@
 * complement copy, two inverters after the reader, fanout 3
 xcomp1p comp_mid read vdd vdd sky130_fd_pr__pfet_01v8_hvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xcomp1n comp_mid read vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* drives one slot-stage input, 50 um nmos and 100 um pmos
-xcomp2p comp comp_mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 ad=5.22 as=7.83 pd=37.16 ps=55.74
-xcomp2n comp comp_mid vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=1.595 as=3.19 pd=11.58 ps=23.16
+* drives one slot-stage input, 35 um nmos and 70 um pmos, with an opening edge sharp enough
+* at ss that the stack does not fight the pull-up for long
+xcomp2p comp comp_mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=30 l=0.15 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xcomp2n comp comp_mid vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * true copy, three inverters after the reader; the first is small to spare the reader
 xtrue1p true_first read vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtrue1n true_first read vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrue2p true_mid true_first vdd vdd sky130_fd_pr__pfet_01v8_hvt w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 xtrue2n true_mid true_first vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtrue3p true true_mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=36 l=0.15 ad=5.22 as=7.83 pd=37.16 ps=55.74
-xtrue3n true true_mid vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=1.595 as=3.19 pd=11.58 ps=23.16
+xtrue3p true true_mid vdd vdd sky130_fd_pr__pfet_01v8_hvt w=30 l=0.15 ad=4.35 as=8.7 pd=30.58 ps=61.16
+xtrue3n true true_mid vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 .ends
