@@ -31,7 +31,12 @@ def main():
     for temp in temperatures():
         for label, supply, step in CASES:
             name = f"band_{label}_{temp:g}c".replace("-", "m")
-            pulses = transmit.transmit(name, code, supply=supply, temp=temp, step_mv=step)
+            if step:
+                # a step lands in the first pulse only, so each edge leads once
+                pulses = [transmit.transmit(f"{name}_{edge}", code, supply=supply, temp=temp,
+                                            first=edge, step_mv=step)[0] for edge in ("rise", "fall")]
+            else:
+                pulses = transmit.transmit(name, code, supply=supply, temp=temp)
             for p in pulses:
                 band = p["band"]
                 print(f"# {temp:g} C {label} {p['edge']}: {band.low_ghz:.4f} to {band.high_ghz:.4f} GHz, "

@@ -4,7 +4,7 @@
 * off-chip inductor; 1.5 nH gave the most energy with the wire loads (3.63 pJ at tt, 1.41 at ss_hot)
 .param lx=1.5n
 .param code=8 width=2 tx_en=1 test_en=0
-.param step_v=0 step_at=1u step2_at=2u test_at=0
+.param step_v=0 step_at=1u test_at=0
 .param tb0={code-2*floor(code/2)}
 .param tb1={floor(code/2)-2*floor(code/4)}
 .param tb2={floor(code/4)-2*floor(code/8)}
@@ -23,11 +23,9 @@ crail rail vss 1n
 * grid to the port, with the supply step in series
 * the source leads the port by the grid's rc with the ip's 0.61 nF and makes up the rail's
 * share of the charge, so that the port itself moves by step_v in 0.5 ns
-* a second step at step2_at repeats the first after the source has ramped back in 2 ns
 .param step_lead={0.64*step_v} step_peak={2.3*step_v} step_hold={1.66*step_v}
 rgrid rail grid 0.5
-vstep vdd_port grid pwl(0 0 {step_at} 0 {step_at+1p} {step_lead} {step_at+0.5n} {step_peak} {step_at+0.501n} {step_hold}
-+ {step2_at-5n} {step_hold} {step2_at-3n} 0 {step2_at} 0 {step2_at+1p} {step_lead} {step2_at+0.5n} {step_peak} {step2_at+0.501n} {step_hold})
+vstep vdd_port grid pwl(0 0 {step_at} 0 {step_at+1p} {step_lead} {step_at+0.5n} {step_peak} {step_at+0.501n} {step_hold})
 
 * pa ground on two bond wires
 lbond_pa1 0 bond_pa1 1n

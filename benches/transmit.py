@@ -22,7 +22,6 @@ GATES = [f"v(xdut.gate{k})" for k in range(5)]
 # the fingers drive from about 0.8 to 1.9 ns after a trigger edge, so a step ramping from
 # 1.1 ns after the edge crosses the middle of the pulse
 STEP_AT = 3.2e-9
-EDGE_GAP = 10e-9
 
 
 class SimulationError(RuntimeError):
@@ -78,21 +77,24 @@ def ngspice(name, text):
 def transmit(name, code, supply=None, temp=None, first="rise", step_mv=0):
     """Two pulses 10 ns apart from opposite edges, the first edge as given.
 
-    With a supply step, a step lands in the middle of each pulse; the source ramps back
-    between them, so that both pulses start from the same supply.
+    With a supply step the run stops after the first pulse, in whose middle the step lands,
+    and only that pulse is returned. A second step in the same run would land on a rail that
+    still rings from the first (1 nF on 1 nH bond wires), and moved the port by 82 mV only.
     """
     supply = VDD if supply is None else supply
     low, high = (0, supply) if first == "rise" else (supply, 0)
     params = {"code": code, "width": 2, "tx_en": 1, "test_en": 0, "vdd": supply}
     body = [f"vtrig trig_src 0 pwl(0 {low} 2n {low} 2.1n {high} 12n {high} 12.1n {low})"]
-    steps = []
+    windows = WINDOWS
+    stop = "21n"
     if step_mv:
-        steps = [STEP_AT, STEP_AT + EDGE_GAP]
-        params.update({"step_v": step_mv / 1000, "step_at": f"{steps[0] * 1e9:g}n", "step2_at": f"{steps[1] * 1e9:g}n"})
+        params.update({"step_v": step_mv / 1000, "step_at": f"{STEP_AT * 1e9:g}n"})
+        windows = WINDOWS[:1]
+        stop = "11.6n"
     vectors = " ".join(["v(antenna)", "v(vdd_port)", "v(vss)"] + GATES)
     body += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              f"save {vectors}",
-             "tran 5p 21n",
+             f"tran 5p {stop}",
              f"wrdata {name}.txt {vectors}",
              ".endc"]
     ngspice(name, deck(name, params, body, temp))
@@ -102,14 +104,11 @@ def transmit(name, code, supply=None, temp=None, first="rise", step_mv=0):
     gates = [data[gate] - data["v(vss)"] for gate in GATES]
     edges = (first, "fall" if first == "rise" else "rise")
     pulses = []
-    for index, (edge, (start, stop)) in enumerate(zip(edges, WINDOWS)):
-        band, energy = pulse.pulse_band(t, data["v(antenna)"], start, stop)
-        widths, tau = pulse.slot_widths(t, gates, supply / 2, start, stop)
-        top = min(pulse.peak(t, gate, start, stop) for gate in gates) / supply
-        moved = 0.0
-        if steps:
-            at = steps[index]
-            moved = 1e3 * abs(np.interp(at + 0.5e-9, t, port) - np.interp(at, t, port))
+    for edge, (start, stop_time) in zip(edges, windows):
+        band, energy = pulse.pulse_band(t, data["v(antenna)"], start, stop_time)
+        widths, tau = pulse.slot_widths(t, gates, supply / 2, start, stop_time)
+        top = min(pulse.peak(t, gate, start, stop_time) for gate in gates) / supply
+        moved = 1e3 * abs(np.interp(STEP_AT + 0.5e-9, t, port) - np.interp(STEP_AT, t, port)) if step_mv else 0.0
         pulses.append({"edge": edge, "band": band, "energy_pj": energy, "port_step_mv": moved,
                        "gate_widths_ps": [1e12 * w for w in widths], "tau_ps": 1e12 * tau, "gate_top": top})
     return pulses
