@@ -22,8 +22,10 @@ vb2 tune2_b 0 {(1-tb2)*supply}
 vb3 tune3_b 0 {(1-tb3)*supply}
 
 * edge source, buffer and a lead-in block so that block 1 sees an rc edge
-* half period long enough for ten blocks at code 15 at ss (near 270 ps each)
-vedge edge_src 0 pulse(0 {supply} 0.2n 100p 100p 3.8n 8n)
+* half period long enough for ten blocks at code 15 at ss (near 270 ps each); codes up to 4
+* take under 2 ns through the chain at ss, so they run on a shorter edge to save cpu
+.param window={code < 5 ? 2.4n : 3.8n}
+vedge edge_src 0 pulse(0 {supply} 0.2n 100p 100p {window} {2*window+0.4n})
 xbuf edge_src 0 0 vdd vdd edge sky130_fd_sc_hd__buf_4
 xlead edge lead_tap n0 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0 delay_block
 clead_tap lead_tap 0 6f
@@ -73,37 +75,53 @@ save v(tap2) v(tap8) v(tap3) v(tap4) v(vdd) i(vchain)
 * tau is the mean stage delay from tap 2 to tap 8 over both edges
 define taustage(a, b) (a + b) / 12
 
-let tau = vector(4)
-let skew = vector(4)
-let energy = vector(4)
+let tau = vector(8)
+let skew = vector(8)
+let energy = vector(8)
 let index = 0
-foreach code 0 1 8 15
+foreach code 0 1 2 3 4 8 9 15
   alterparam code = $code
   reset
-  tran 5p 8.1n
+  set stop = 8.1n
+  set falling = 4.1n
+  if $code < 5
+    set stop = 5.3n
+    set falling = 2.7n
+  end
+  tran 5p $stop
   let half = v(vdd)[0] / 2
   meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
   meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
-  meas tran fall_start when v(tap2)=$&half cross=1 td=4.1n
-  meas tran fall_end when v(tap8)=$&half cross=1 td=4.1n
+  meas tran fall_start when v(tap2)=$&half cross=1 td=$falling
+  meas tran fall_end when v(tap8)=$&half cross=1 td=$falling
   meas tran odd_start when v(tap3)=$&half cross=1 td=0.2n
   meas tran odd_end when v(tap4)=$&half cross=1 td=0.2n
   let tau[index] = 1e12 * taustage(rise_end - rise_start, fall_end - fall_start)
   let skew[index] = 1e12 * (odd_end - odd_start) - tau[index]
   * ten blocks, each passing one rising and one falling edge
-  meas tran chain_charge integ i(vchain) from=0.1n to=8.1n
+  meas tran chain_charge integ i(vchain) from=0.1n to=$stop
   let energy[index] = -1e12 * chain_charge * v(vdd)[0] / 20
   let index = index + 1
 end
+
+* codes 0 1 2 3 4 8 9 15 sit at indices 0 to 7
 let tau0_ps = tau[0]
-let tau8_ps = tau[2]
-let tau15_ps = tau[3]
+let tau8_ps = tau[5]
+let tau15_ps = tau[7]
 let step0_pct = 100 * (tau[1] - tau[0]) / tau[0]
-let skew8_ps = skew[2]
-let range_ratio = tau[3] / tau[0]
-let energy8_pj = energy[2]
-let energy15_pj = energy[3]
-print tau0_ps tau8_ps tau15_ps step0_pct skew8_ps range_ratio energy8_pj energy15_pj
+let steps = vector(5)
+let steps[0] = step0_pct
+let steps[1] = 100 * (tau[2] - tau[1]) / tau[1]
+let steps[2] = 100 * (tau[3] - tau[2]) / tau[2]
+let steps[3] = 100 * (tau[4] - tau[3]) / tau[3]
+let steps[4] = 100 * (tau[6] - tau[5]) / tau[5]
+let step_max_pct = vecmax(abs(steps))
+let skew3_ps = skew[3]
+let skew8_ps = skew[5]
+let range_ratio = tau[7] / tau[0]
+let energy8_pj = energy[5]
+let energy15_pj = energy[7]
+print tau0_ps tau8_ps tau15_ps step0_pct step_max_pct skew3_ps skew8_ps range_ratio energy8_pj energy15_pj
 
 * supply sensitivity from 1.7 to 1.9 V, against the mean of both ends
 setplot const
@@ -112,23 +130,29 @@ let slow = vector(3)
 let index = 0
 foreach code 0 8 15
   alterparam code = $code
+  set stop = 8.1n
+  set falling = 4.1n
+  if $code < 5
+    set stop = 5.3n
+    set falling = 2.7n
+  end
   alterparam supply = 1.7
   reset
-  tran 5p 8.1n
+  tran 5p $stop
   let half = v(vdd)[0] / 2
   meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
   meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
-  meas tran fall_start when v(tap2)=$&half cross=1 td=4.1n
-  meas tran fall_end when v(tap8)=$&half cross=1 td=4.1n
+  meas tran fall_start when v(tap2)=$&half cross=1 td=$falling
+  meas tran fall_end when v(tap8)=$&half cross=1 td=$falling
   let slow[index] = taustage(rise_end - rise_start, fall_end - fall_start)
   alterparam supply = 1.9
   reset
-  tran 5p 8.1n
+  tran 5p $stop
   let half = v(vdd)[0] / 2
   meas tran rise_start when v(tap2)=$&half cross=1 td=0.2n
   meas tran rise_end when v(tap8)=$&half cross=1 td=0.2n
-  meas tran fall_start when v(tap2)=$&half cross=1 td=4.1n
-  meas tran fall_end when v(tap8)=$&half cross=1 td=4.1n
+  meas tran fall_start when v(tap2)=$&half cross=1 td=$falling
+  meas tran fall_end when v(tap8)=$&half cross=1 td=$falling
   let fast = taustage(rise_end - rise_start, fall_end - fall_start)
   let sens[index] = 100 * (slow[index] - fast) / (slow[index] + fast)
   let index = index + 1

@@ -8,17 +8,17 @@ import gdstk
 
 # device sizes, which lvs holds to the delay_block netlist
 INVERTER = {
-    "fingers": 4,
-    "n": {"width": 4.0, "length": 0.15, "flavour": "lvt"},
-    "p": {"width": 48.0, "length": 0.15, "flavour": "hvt"},
+    "fingers": 2,
+    "n": {"width": 7.2, "length": 0.15, "flavour": "lvt"},
+    "p": {"width": 72.0, "length": 0.15, "flavour": "hvt"},
 }
 SWITCHES = [
-    {"fingers": 1, "n": {"width": 0.42, "length": 0.25, "flavour": "lvt"}, "p": {"width": 0.42, "length": 0.5, "flavour": "lvt"}},
+    {"fingers": 1, "n": {"width": 0.5, "length": 0.25, "flavour": "lvt"}, "p": {"width": 0.5, "length": 0.5, "flavour": "lvt"}},
     {"fingers": 1, "n": {"width": 0.84, "length": 0.25, "flavour": "lvt"}, "p": {"width": 0.84, "length": 0.5, "flavour": "lvt"}},
-    {"fingers": 2, "n": {"width": 1.68, "length": 0.25, "flavour": "lvt"}, "p": {"width": 1.68, "length": 0.5, "flavour": "lvt"}},
-    {"fingers": 4, "n": {"width": 3.36, "length": 0.25, "flavour": "lvt"}, "p": {"width": 3.36, "length": 0.5, "flavour": "lvt"}},
+    {"fingers": 1, "n": {"width": 1.68, "length": 0.25, "flavour": "lvt"}, "p": {"width": 1.68, "length": 0.5, "flavour": "lvt"}},
+    {"fingers": 1, "n": {"width": 3.36, "length": 0.25, "flavour": "lvt"}, "p": {"width": 3.36, "length": 0.5, "flavour": "lvt"}},
 ]
-RESISTOR = {"width": 1.41, "length": 2.82, "count": 4}
+RESISTOR = {"width": 1.41, "length": 3.6, "count": 3}
 MIM_SIDE = 2.0
 FIXED_UNITS = 0
 BANK_UNITS = [1, 2, 4, 8]
@@ -353,6 +353,12 @@ def draw(out):
             via1(canvas, x, y, 0.29)
     canvas.box(NWELL, 0, p_bottom - 0.18, inverter_right + 0.3, well_top)
 
+    # the pmos fingers are longer than the 15 um that lu.3 allows from a well tie, so a tie runs beside them
+    canvas.box(TAP, 0.4, p_bottom + 0.2, 0.81, y_ntap)
+    canvas.box(NSDM, 0.275, p_bottom + 0.075, 0.935, y_ntap)
+    canvas.cuts(LICON, 0.17, 0.17, 0.52, p_bottom + 0.32, 0.69, y_ntap - 0.3)
+    canvas.box(LI, 0.44, p_bottom + 0.28, 0.77, y_ntap)
+
     # stage resistor, bodies stacked between shared heads
     resistor_right = x_resistor + resistor_length
     slots = int((RESISTOR["width"] - 0.16 + 0.52) / 0.71 + 1e-6)
@@ -409,7 +415,17 @@ def draw(out):
         for x in strips[0::2]:
             via1(canvas, x, 0, 0.29)
         bank_span[bit] = (strips[0] - CONTACT_REGION / 2, strips[-1] + CONTACT_REGION / 2, strips[1::2])
-    canvas.box(NWELL, x_switch[0] - CONTACT_REGION / 2 - 0.3, p_bottom - 0.18, width, well_top)
+    well_left = x_switch[0] - CONTACT_REGION / 2 - 0.3
+    canvas.box(NWELL, well_left, p_bottom - 0.18, width, well_top)
+
+    # well tie over the switches, which sit far below the vdd rail
+    y_tie = p_bottom + max(finger_width(switch, "p") for switch in SWITCHES) + 1.0
+    canvas.box(TAP, well_left + 0.2, y_tie - 0.205, width - 0.4, y_tie + 0.205)
+    canvas.box(NSDM, well_left + 0.075, y_tie - 0.33, width - 0.275, y_tie + 0.33)
+    canvas.cuts(LICON, 0.17, 0.17, well_left + 0.32, y_tie - 0.085, width - 0.52, y_tie + 0.085)
+    canvas.box(LI, well_left + 0.28, y_tie - 0.165, width - 0.44, y_tie + 0.165)
+
+    # bank strips down to their straps
     for bit in range(len(SWITCHES)):
         for x in bank_span[bit][2]:
             via1(canvas, x, y_bank, 0.29)

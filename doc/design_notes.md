@@ -93,6 +93,49 @@ The energy is bought with supply sensitivity. At tt it rises from 6.7 to 8.6% at
 
 The row reads the step from code 0 to 1, which is no longer the largest step. The narrow bit 0 switch hides its unit more than the wider switches hide theirs, and every unit is hidden less once the node slows at the higher codes. An exploratory deck outside the project (a seven-block copy of this bench's chain with its readers and edge copies, which gives the same τ as the bench at every corner, run at codes 0 to 4, 7 to 9, 14 and 15) gave steps at ss of 6.9, 6.1 and 7.4% from code 1 to 4, where the trimmed code lies, and 6.9% from 8 to 9. The largest steps were 5.8% at tt (8 to 9), 5.7% at ss_hot and 5.1% at ff. The half-step share of the band budget is therefore exceeded at ss. The off-state leakage from the currents table is 3.9 nA for the PMOS and 1.5 nA for the NMOS at ff, 1.9 V and 85 C, and the idle bench was not run.
 
+### Two fingers and a larger inverter
+
+The retune's extraction held every drawn finger as its own transistor, 24 in each block against 10 in the schematic, and twelve blocks run in every transmitter simulation. The block is now drawn with the inverter's PMOS and NMOS as two fingers each around a shared drain and every bank switch device as one finger, so that its extraction holds 12 transistors, 3 resistors and 36 MIM units (15 and 21 dummies). The PMOS fingers of 36 um are longer than the 15 um that Magic's LU.3 allows from a well tie, so an n-tap runs beside them and another over the switches. The block measures 26.40 × 72.95 µm (1926 µm²), against 26.40 × 48.52 µm, because the inverter's column is now 36 um tall.
+
+The same redraw gave the inverter room to grow. The energy that the power bench could still spend went on a larger inverter, which lowers the supply sensitivity most at the slow corners, and the resistor was raised to keep τ at code 8. A larger inverter drives the node faster, so each unit is hidden more behind its switch and the range shrinks, and code 15 at ff sets the limit of this trade. The bit 0 switch was widened from 0.42 to 0.5 um, because the narrowest device hid its unit more than the others.
+
+| Device | Size |
+|---|---|
+| inverter PMOS, pfet_01v8_hvt | w 72 um (2 × 36 um), l 0.15 um |
+| inverter NMOS, nfet_01v8_lvt | w 7.2 um (2 × 3.6 um), l 0.15 um |
+| stage resistor, res_high_po_1p41 | 3 in parallel, l 3.6 um each |
+| bank switch of bit 0, nfet_01v8_lvt and pfet_01v8_lvt | w 0.5 um, l 0.25 um (n) and 0.5 um (p) |
+| bank switch of bit k from 1 to 3, nfet_01v8_lvt and pfet_01v8_lvt | w 0.42 × 2^k um as one finger, l 0.25 um (n) and 0.5 um (p) |
+| bank units, cap_mim_m3_1 | 15 of 2 × 2 um in one array with 21 dummies |
+
+The delay_block bench now also runs codes 2, 3, 4 and 9. It prints the skew at code 3 (skew3_ps), where the slow corners trim, and the largest step among codes 0 to 1, 1 to 2, 2 to 3, 3 to 4 and 8 to 9 (step_max_pct). The skew is the stage delay of block 4 on the rising trigger edge less the mean of both edges, so the two edges of one block differ by twice that figure. Codes up to 4 run on a shorter edge (a half-period of 2.4 ns) to save CPU time.
+
+Extracted block, run as `signoff sim signoff/scuwa.toml delay_block --corner tt,ss,ss_hot,ff -j 2`:
+
+| Corner | τ code 0 (ps) | τ code 8 (ps) | τ code 15 (ps) | sens. code 0 / 8 / 15 (%/100 mV) | step 0→1 (%) | largest step (%) | skew at code 3 / 8 (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 87.1 | 123.0 | 166.0 | 5.9 / 7.0 / 7.5 | 4.7 | 5.5 | 3.8 / 2.2 |
+| ss | 107.1 | 174.2 | 249.5 | 7.2 / 10.3 / 10.7 | 5.6 | 6.9 | −7.4 / −23.4 |
+| ss_hot | 109.4 | 154.6 | 209.6 | 5.8 / 6.5 / 7.0 | 4.3 | 5.1 | 6.8 / 6.5 |
+| ff | 75.5 | 100.5 | 129.6 | 4.7 / 4.7 / 4.6 | 4.3 | 4.8 | 9.3 / 10.0 |
+
+Code 8 at tt (123.0 ps, and 123.2 ps in the block's own row), code 0 at the slow corners (109.4 ps at ss_hot against 120.5 ps), code 15 at ff (129.6 ps against 128.2 ps) and the step from code 0 to 1 (5.6% at ss) are met. The block takes 0.633 pJ per edge at code 15 and 0.484 pJ at code 8 at tt (energy15_pj and energy8_pj). The power bench at tt, run as `signoff sim signoff/scuwa.toml power --corner tt`, gives 381.3 µW. One delay_block run at tt takes 48 s of CPU time (user time of `signoff sim signoff/scuwa.toml delay_block --corner tt`), and the four corners take 215 s together.
+
+The trade was run on copies of the project with only the inverter, the resistor and the bit 0 switch changed, each as `signoff sim signoff/scuwa.toml delay_block --corner tt,ss,ss_hot,ff -j 2`. The first row is the retune's devices in the new drawing.
+
+| Inverter PMOS / NMOS (um), resistor | τ code 8 at tt (ps) | τ code 15 at ff (ps) | sens. code 8 at tt / ss / ss_hot / ff (%/100 mV) | energy code 15 at tt (pJ) |
+|---|---|---|---|---|
+| 48 / 4, 4 × 2.82 um | 123.0 | 132.8 | 8.4 / 11.5 / 8.2 / 6.1 | 0.548 |
+| 72 / 6, 3 × 2.82 um | 120.4 | 126.0 | 7.3 / 10.5 / 6.9 / 5.1 | 0.626 |
+| 72 / 7.2, 3 × 3.6 um, bit 0 at 0.5 um | 123.0 | 129.6 | 7.0 / 10.3 / 6.5 / 4.7 | 0.633 |
+| 84 / 8.4, 3 × 4.0 um, bit 0 at 0.5 um | 128.9 | 134.4 | 6.5 / 9.7 / 6.0 / 4.3 | 0.676 |
+
+The 72 um inverter takes 0.085 pJ per edge more than the retune's devices, about 10 µW for twelve blocks at 10 MHz, and lowers the sensitivity at code 8 by 1.4 points at tt, 1.2 at ss and 1.7 at ss_hot. The 84 um inverter lowers it by another 0.5 points at each corner for 0.043 pJ more, but its code 8 lies over 128.1 ps at tt, and a lower resistor would shorten code 15 at ff, which the 72 um inverter leaves 1.4 ps above its limit. An svt PMOS of 0.2 um length at 48 um gave the same sensitivity as the hvt device (8.3% at tt and 10.6% at ss at code 8) with τ at 138.9 ps. The supply sensitivity therefore stays missed after three attempts, with 4.7% at ff, 6.5% at ss_hot, 7.0% at tt and 10.3% at ss at code 8 as its best figures.
+
+The skew at the codes where the corners trim is 2.2 ps at tt (code 8), −7.4 ps at ss and 6.8 ps at ss_hot (code 3), and about 9 to 10 ps at ff, where it hardly moves with the code. The spread between ss and ss_hot comes from the hvt PMOS, whose overdrive at −20 C is small, so the rising-input stage is the faster one at ss and the slower one at ss_hot. A change of the NMOS width moves every corner together (8 um gave −8.8, 5.0 and 8.0 ps at code 3 at ss, ss_hot and ff), so the spread of about 17 ps between ss and ff at code 3 stays, and it was not reduced in this cut. At ss the skew grows with the code (−23.4 ps at code 8), because the p switches of 0.5 um length couple the units less to a rising node, which does not matter while ss trims near code 3.
+
+The largest step is still the one from code 8 to 9 at ss (6.9%, and about 6.6% from 3 to 4), so the half-step share of the band budget is still exceeded at ss. The lvt NMOS leaks 10 nA as two fingers of 3.6 um at ff, 1.9 V and 85 C in a single-device operating point, against 11 nA for one finger of 3 um and 3.5 nA for one of 4 um, so the finger width is chosen away from the 3 um bin. The PMOS leaks 0.4 nA there.
+
 ## Transmission-gate XNOR lost the slot
 
 With the combiner as five transmission-gate XNORs fed by each tap and its complement, the slot reached only 0.7 to 1.4 V on one trigger edge and no finger fired (tx at tt: one edge gave 1.2e-7 pJ). Cause: the taps' edges last 60 to 100 ps, because the inverter's input is the RC node, and the gate complement came one inverter later than the tap, so both gates conducted together for most of the slot. Sharpening the taps with one and two inverters kept the pulse but made one edge's slot 40 to 76 ps narrower, because the slot's rising and falling edges crossed different paths.
