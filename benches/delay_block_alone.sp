@@ -29,21 +29,21 @@ xblock6 n5 tap6 n6 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0
 xend n6 tap7 n7 tune0 tune1 tune2 tune3 tune0_b tune1_b tune2_b tune3_b vdd 0 delay_block
 
 * the combiner's reader on every tap
-xreadp0 read0 tap0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+xreadp0 read0 tap0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=1.957 as=3.915 pd=14.08 ps=28.16
 xreadn0 read0 tap0 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xreadp1 read1 tap1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+xreadp1 read1 tap1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=1.957 as=3.915 pd=14.08 ps=28.16
 xreadn1 read1 tap1 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xreadp2 read2 tap2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+xreadp2 read2 tap2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=1.957 as=3.915 pd=14.08 ps=28.16
 xreadn2 read2 tap2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xreadp3 read3 tap3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+xreadp3 read3 tap3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=1.957 as=3.915 pd=14.08 ps=28.16
 xreadn3 read3 tap3 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xreadp4 read4 tap4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+xreadp4 read4 tap4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=1.957 as=3.915 pd=14.08 ps=28.16
 xreadn4 read4 tap4 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xreadp5 read5 tap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+xreadp5 read5 tap5 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=1.957 as=3.915 pd=14.08 ps=28.16
 xreadn5 read5 tap5 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xreadp6 read6 tap6 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+xreadp6 read6 tap6 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=1.957 as=3.915 pd=14.08 ps=28.16
 xreadn6 read6 tap6 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xreadp7 read7 tap7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+xreadp7 read7 tap7 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=1.957 as=3.915 pd=14.08 ps=28.16
 xreadn7 read7 tap7 0 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control

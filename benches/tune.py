@@ -1,6 +1,12 @@
+import os
+
 import transmit
 
 TARGET = 4.1
+
+# first code by process, near where the trim lands at its corners; the search then brackets
+# the target from measured runs, so a poor guess costs a run and not a figure
+FIRST_CODE = {"tt": 7, "ss": 2, "ff": 13}
 
 
 def worst_fc(pulses):
@@ -18,12 +24,13 @@ def main():
         print(f"# code {code}: rising {fc[0]:.4f} GHz, falling {fc[1]:.4f} GHz")
         return sum(fc) / 2
 
-    # the centre moves about 1/(1 + a code); one run at code 8 predicts the code, the next brackets it
-    fc8 = run(8)
-    a = 0.075
-    guess = round(((fc8 / TARGET) * (1 + 8 * a) - 1) / a)
+    # the centre moves about 1/(1 + a code); the first run predicts the code, the next brackets it
+    first = FIRST_CODE.get(os.environ["SIGNOFF_PROCESS"], 8)
+    fc_first = run(first)
+    a = 0.06
+    guess = round(((fc_first / TARGET) * (1 + first * a) - 1) / a)
     code = min(15, max(0, guess))
-    fc = fc8 if code == 8 else run(code)
+    fc = fc_first if code == first else run(code)
     for _ in range(4):
         neighbour = code + 1 if fc > TARGET else code - 1
         if not 0 <= neighbour <= 15:

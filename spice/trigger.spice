@@ -13,11 +13,11 @@ xlead rx lead_tap lead_node code0 code1 code2 code3 code0_b code1_b code2_b code
 xclose n10 ring close_node code0 code1 code2 code3 code0_b code1_b code2_b code3_b vdd vss delay_block
 
 * lead-in tap load, a copy of the combiner's reader
-xleadp lead_tap_b lead_tap vdd vdd sky130_fd_pr__pfet_01v8_hvt w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+xleadp lead_tap_b lead_tap vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=1.957 as=3.915 pd=14.08 ps=28.16
 xleadn lead_tap_b lead_tap vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * closure tap load, the same copy next to the divider's input
-xringp ring_b ring vdd vdd sky130_fd_pr__pfet_01v8_hvt w=19 l=0.15 ad=2.755 as=5.51 pd=19.58 ps=39.16
+xringp ring_b ring vdd vdd sky130_fd_pr__pfet_01v8_hvt w=13.5 l=0.15 ad=1.957 as=3.915 pd=14.08 ps=28.16
 xringn ring_b ring vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * mux onto n0, one transmission gate for each mode
