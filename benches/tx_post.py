@@ -31,52 +31,66 @@ def rest_gate(data):
     return max(pulse.peak(t, gate(data, k), start, stop) for k in range(5) for start, stop in REST)
 
 
+def show(name, compute, failures):
+    """Prints one figure; one that cannot be measured is left out, so that its row fails, and named on stderr."""
+    try:
+        value = compute()
+    except MeasureError as error:
+        failures.append(f"{name}: {error}")
+        return
+    print(f"{name} = {value:.6g}")
+
+
 def main():
     runs = {width: waveform.read(RUN / f"tx{width}") for width in (2, 1, 0)}
+    failures = []
+
+    # a finger held on between pulses fails here, whatever the other figures do
+    show("rest_gate_v", lambda: max(rest_gate(data) for data in runs.values()), failures)
 
     # ten taps
     data = runs[2]
     t = data["time"]
     port = data["v(vdd_port)"] - data["v(vss)"]
+    gates = [gate(data, k) for k in range(5)]
     for edge, (start, stop) in EDGES.items():
-        band, energy = pulse.pulse_band(t, data["v(antenna)"], start, stop)
-        widths, tau = pulse.slot_widths(t, [gate(data, k) for k in range(5)], VDD / 2, start, stop)
-        settled = float(np.mean(port[(t > start - 1e-9) & (t < start - 0.1e-9)]))
         print(f"# {edge} edge")
-        print(f"fc_ghz = {band.centre_ghz:.6g}")
-        print(f"low_ghz = {band.low_ghz:.6g}")
-        print(f"high_ghz = {band.high_ghz:.6g}")
-        print(f"width_mhz = {band.width_mhz:.6g}")
-        print(f"energy_pj = {energy:.6g}")
-        print(f"half_cycles = {half_cycles(data, start, stop)}")
-        print(f"gate_width_min_ps = {1e12 * min(widths):.6g}")
-        print(f"gate_width_max_ps = {1e12 * max(widths):.6g}")
-        print(f"tau_ps = {1e12 * tau:.6g}")
-        print(f"droop_mv = {1e3 * pulse.droop(t, port, settled, start, start + 4e-9):.6g}")
-        print(f"drain_peak_v = {pulse.peak(t, data['v(drain)'], start, stop):.6g}")
-        drain_gate = max(pulse.peak(t, data["v(drain)"] - data[GATES[k]], start, stop) for k in range(5))
-        print(f"drain_gate_v = {drain_gate:.6g}")
+        show("fc_ghz", lambda: pulse.pulse_band(t, data["v(antenna)"], start, stop)[0].centre_ghz, failures)
+        show("low_ghz", lambda: pulse.pulse_band(t, data["v(antenna)"], start, stop)[0].low_ghz, failures)
+        show("high_ghz", lambda: pulse.pulse_band(t, data["v(antenna)"], start, stop)[0].high_ghz, failures)
+        show("width_mhz", lambda: pulse.pulse_band(t, data["v(antenna)"], start, stop)[0].width_mhz, failures)
+        show("energy_pj", lambda: pulse.energy_pj(t, data["v(antenna)"], start=start, stop=stop), failures)
+        show("half_cycles", lambda: half_cycles(data, start, stop), failures)
+        show("gate_width_min_ps", lambda: 1e12 * min(pulse.slot_widths(t, gates, VDD / 2, start, stop)[0]), failures)
+        show("gate_width_max_ps", lambda: 1e12 * max(pulse.slot_widths(t, gates, VDD / 2, start, stop)[0]), failures)
+        show("tau_ps", lambda: 1e12 * pulse.slot_widths(t, gates, VDD / 2, start, stop)[1], failures)
+        settled = float(np.mean(port[(t > start - 1e-9) & (t < start - 0.1e-9)]))
+        show("droop_mv", lambda: 1e3 * pulse.droop(t, port, settled, start, start + 4e-9), failures)
+        show("drain_peak_v", lambda: pulse.peak(t, data["v(drain)"], start, stop), failures)
+        show("drain_gate_v", lambda: max(pulse.peak(t, data["v(drain)"] - data[GATES[k]], start, stop) for k in range(5)),
+             failures)
 
     # eight and six taps
     for width, suffix in ((1, "_w8"), (0, "_w6")):
         data = runs[width]
         t = data["time"]
         for start, stop in EDGES.values():
-            band, energy = pulse.pulse_band(t, data["v(antenna)"], start, stop)
-            print(f"fc{suffix}_ghz = {band.centre_ghz:.6g}")
-            print(f"low{suffix}_ghz = {band.low_ghz:.6g}")
-            print(f"high{suffix}_ghz = {band.high_ghz:.6g}")
-            print(f"width{suffix}_mhz = {band.width_mhz:.6g}")
-            print(f"energy{suffix}_pj = {energy:.6g}")
-            print(f"half_cycles{suffix} = {half_cycles(data, start, stop)}")
+            band = lambda: pulse.pulse_band(t, data["v(antenna)"], start, stop)[0]
+            show(f"fc{suffix}_ghz", lambda: band().centre_ghz, failures)
+            show(f"low{suffix}_ghz", lambda: band().low_ghz, failures)
+            show(f"high{suffix}_ghz", lambda: band().high_ghz, failures)
+            show(f"width{suffix}_mhz", lambda: band().width_mhz, failures)
+            show(f"energy{suffix}_pj", lambda: pulse.energy_pj(t, data["v(antenna)"], start=start, stop=stop), failures)
+            show(f"half_cycles{suffix}", lambda: half_cycles(data, start, stop), failures)
 
-    print(f"rest_gate_v = {max(rest_gate(data) for data in runs.values()):.6g}")
+    for failure in failures:
+        print(f"tx_post: {failure}", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
     except MeasureError as error:
-        # a pulse cut by its window, lost, or a trace missing: no figure rather than nan
+        # a missing or garbled trace: no figure at all
         print(f"tx_post: {error}", file=sys.stderr)
         sys.exit(1)

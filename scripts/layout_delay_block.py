@@ -18,7 +18,7 @@ SWITCHES = [
     {"fingers": 1, "n": {"width": 1.68, "length": 0.25, "flavour": "lvt"}, "p": {"width": 1.68, "length": 0.5, "flavour": "lvt"}},
     {"fingers": 1, "n": {"width": 3.36, "length": 0.25, "flavour": "lvt"}, "p": {"width": 3.36, "length": 0.5, "flavour": "lvt"}},
 ]
-RESISTOR = {"width": 1.41, "length": 3.6, "count": 3}
+RESISTOR = {"width": 1.41, "length": 3.8, "count": 3}
 MIM_SIDE = 2.0
 FIXED_UNITS = 0
 BANK_UNITS = [1, 2, 4, 8]

@@ -10,11 +10,11 @@ xinvp tap in vdd vdd sky130_fd_pr__pfet_01v8_hvt w=72 l=0.15 ad=10.44 as=20.88 p
 xinvn tap in vss vss sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.15 ad=1.044 as=2.088 pd=7.78 ps=15.56
 
 * stage resistor
-* three 1.41 um wide, 3.6 um long; the narrow bodies keep most of the poly's own capacitance
+* three 1.41 um wide, 3.8 um long; the narrow bodies keep most of the poly's own capacitance
 * off the tap and the node, which the 5.73 um width did not
-xres0 tap node vss sky130_fd_pr__res_high_po_1p41 l=3.6
-xres1 tap node vss sky130_fd_pr__res_high_po_1p41 l=3.6
-xres2 tap node vss sky130_fd_pr__res_high_po_1p41 l=3.6
+xres0 tap node vss sky130_fd_pr__res_high_po_1p41 l=3.8
+xres1 tap node vss sky130_fd_pr__res_high_po_1p41 l=3.8
+xres2 tap node vss sky130_fd_pr__res_high_po_1p41 l=3.8
 
 * bank of fifteen 2 x 2 um units, no fixed unit
 * lvt switches of 0.42 um per unit at the lengths 0.25 (n) and 0.5 um (p), so that a unit is partly

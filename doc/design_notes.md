@@ -150,13 +150,27 @@ At ss and ss_hot the trim lands on code 1 (τ near 110 ps), and there the combin
 
 Cause. The combiner passes each tap through two inverters, an AOI22 and an output inverter, all with hvt pull-ups, and then the driver's six stages. At ss_hot each stage is slow enough that a pulse of about 110 ps does not swing fully, and every stage takes more off it. The logic depth was added to make the two edges' widths equal; its cost at the slow corner was not checked before the sign-off run.
 
-Next cut. The slot logic reads the taps once (one inverter per tap feeding an AOI22 whose other stack takes the raw taps), the output inverter is merged into the driver's first stage, and the hvt pull-ups are widened for ss_hot; the slot widths at the gates are measured at code 1 at ss and ss_hot and at code 15 at ff, the trimmed codes of those corners.
+Fix. The slot path was rebuilt so that edges, not pulses, pass the buffers, and the slot is formed in the last two stages before each finger (next entry).
+
+## Slot path carrying edges
+
+Every tap drives one reader inverter and nothing else. From the reader, an edge copy (pa_driver, the same for every tap) makes a complement copy through two inverters and a true copy through three. The slot stage next to each finger is an AOI22, s = not(a.b + a_c.b_c) over the true copies a, b and the complement copies a_c, b_c of taps 2j+1 and 2j+2, followed by the finger gate driver. Each stack has its own enable foot, a small PMOS keeper holds s high when the slot is disabled, and the pull-up is built as two mirrored halves. On a rising trigger edge both edges of a slot come through true copies, and on a falling one through complement copies, so a delay difference between the two kinds of copy only shifts that edge's whole pulse. The plan was read against the specification by a reviewer who had no part in it before it was sized (Design review, cases 24 to 28).
+
+Sizing was done in a short deck (lead-in and six extracted blocks, readers and copies on two taps, one slot stage and a finger on a DC drain) and checked in the whole transmitter. The findings that set the present sizes:
+
+- An svt stack at ss and code 2 gave a gate top of 0.08 V; lvt stacks pull s down inside the slot at ss_hot and 1.7 V. At a length of 0.15 um the ten lvt stacks leaked 1.0 µA at ff, 1.9 V and 85 C and the idle bench read 3.56 µW; at 0.18 um the combiner and its drivers leak 80 nA, and the stacks are widened from 35 to 45 um to keep the drive.
+- The pull-up fights the stack while a slow copy edge opens the slot, so its width is a knife edge at the slow corners: with 50 um stacks, 50 um of pull-up gave gate tops of 1.71 V or more at ss, ss_hot and 1.65 V, 60 um dropped them to 1.43 V and 70 um lost the pulse. It is 35 um against 45 um stacks.
+- Sharper final copy stages (30 um hvt against 28 um) shorten that fight at ss; wider ones (60 um) widened every pulse by about 40 ps.
+- The reader's threshold and the copies' rise and fall delays add with opposite signs on the two trigger edges. With the first drawn delay block a 19 um reader PMOS balanced them; the block drawn with two fingers has sharper tap edges, and 13.5 um now evens the two copies' overlaps within 10 ps at tt, ss and ss_hot and 20 ps at ff (19 um left 34 ps at tt and 44 ps at ff).
+- The finger gate driver has an 80 um hvt PMOS for a gate top of at least 0.95 VDD at ss_hot and 1.7 V, and a 24 um NMOS against the drain's Miller kick.
+
+The two trigger edges' pulses still differ by the delay block's own rise and fall skew, which the stage amplifies about twice: at ss_hot and code 2 the tap spacing is 123 ps on one edge and 108 ps on the other, and the gate pulses 157 and 134 ps in the short deck. The gate_width and gate_top rows and edge_ratio_db of the trim bench watch this at every corner's trimmed code.
 
 ## PA driver and fingers
 
-A driver of a NAND and three inverters, which the plan names, needs a fanout near 5 behind a 3 fF slot pin and lost the slot at ss_hot (gate peak 0.48 V in a driver bench with the finger as load). The driver has five inverters, with the PMOS that are off at rest as hvt. The hvt stages narrow a slot and the regular ones widen it, so their ratios are skewed to cancel. In the driver bench (slot source matched to the combiner's output, finger and wire loads, L_x 1.5 nH), the gate width minus the slot width was +6 to +13 ps at tt and −13 to −2 ps at ss_hot. A slot of 107 ps came out 85 ps wide at ss_hot and one of 92 ps was lost, so the combiner's asymmetry above is amplified at the slow corner.
+The first cut's driver (a NAND and five inverters carrying the slot as a pulse) is gone with the slot path above. Its notes stand for the record: a NAND and three inverters lost the slot at ss_hot (gate peak 0.48 V in a driver bench), and five stages amplified the combiner's width asymmetry at the slow corner.
 
-Fingers of 100 um gave 1.22 pJ at ss_hot once the wire loads were in, against the 1.2 pJ sizing target with no margin. They are 110 um (3.63 pJ at tt, 1.41 pJ at ss_hot in the driver bench). L_x moved from 1.8 to 1.5 nH, which gave more energy at every corner with these loads. The drain peaks at 3.28 V at ff, above the 2.8 V that the plan expects, and inside the 5 V device's ratings (own rows drain_peak and drain_gate).
+Fingers of 110 um gave 1.9 to 2.2 pJ at ss_hot once the new slot stage swung the gates fully, and the power bench at tt read 436 µW. The energy goes with about the square of the width and the PA's share of the power with the width: 80 um gave 2.19 pJ at tt, and 90 um gives 2.9 pJ at tt and 1.0 to 1.35 pJ at ss_hot and code 2 (tx at ss_hot with code 2). L_x of 1.5, 1.7 and 1.9 nH gave 1.35, 1.32 and 1.25 pJ on the stronger edge at ss_hot and 2.98, 3.08 and 3.05 pJ at tt (tx with code 2 at ss_hot and code 7 at tt, `--at lx=...`), so L_x stays at 1.5 nH. The drain stays within the 5 V device's ratings (own rows drain_peak and drain_gate).
 
 ## Idle power
 
@@ -164,9 +178,13 @@ The first transistor cut idled at 20.2 µW at ff (idle bench), ten times the lim
 
 The idle bench first read the second resting state 80 ns after the edge and found 2.45 µW. The rail's 1 nF and the bond wires were still ringing, about a decade per 20 ns. The second state is now read 460 ns after the edge.
 
+With the new slot path the idle bench at ff read 3.56 µW, over the 2 µW row. A deck of the combiner, its drivers and the fingers in one resting state gave 1014 nA with lvt stacks of 0.15 um length, 11 nA with svt stacks and 80 nA with lvt stacks of 0.18 um, which the combiner now uses (idle at ff 1.78 µW). The two resting states differ: 0.85 µW before the trigger edge and 1.78 µW 460 ns after it. One extracted block leaks 10 nA with its tap high and 0.6 nA with it low, so the difference is not the stage's steady leakage; most of it is the bank units behind off switches, which the edge leaves at the old node voltage and which relax through the lvt switches' leakage over microseconds. The bench reads that second state as it is, so the figure is an upper bound on the steady idle.
+
 ## Time step at the start of a transient
 
 A bank capacitor behind an off switch has no DC path, and the transient's first step failed with "timestep too small" at the board's VDD bond wire once the combiner changed. Every simulation now has rshunt of 1 Tohm, which adds about 2 nA over the whole circuit, below the idle figure's last digit. At ss the PA's first step still stalled in some band runs and in the planted fault's run at ss_hot. A pivot tolerance of 1e-15 with a relative pivot of 1e-5 cleared those, a step run at ss and 85 C then stalled again, and the KLU solver with the same pivots cleared every case tried; tx at tt gave the same figures to the fourth digit with and without KLU. The first run of the whole sign-off on a clean clone still stalled tx at ss in the same way; a minimum conductance of 1e-11 S (gmin, ten times the default) cleared it and every earlier case. It adds at most about 40 nA of junction shunt over the circuit at 1.9 V; the idle figure moved from 0.79 to 0.78 µW. The second clean run still stalled one band run at ss (band at ss, 1.7 V, −20 C, first step). That deck ran with the decap's 22 devices of 1000 um split into 44 of 500 um, but in the third clean run the split moved the stall to another band run at ss and to the tx runs of the planted fault, so it was taken back. The stall is still open: it leaves the band rows at ss without a value (listed in signoff/pending), and its cause at the first time point has not been found. These options stand in [spice] of signoff/scuwa.toml and in the command benches' decks, which also run with the same ngspice front-end settings (hsa) as the decks. Without hsa the kit's models stalled the first step of a trim run at ss.
+
+A shunt capacitance of 0.01 fF on every node (cshunt=1e-17) ran the stalled deck at ss, −20 C and 1.7 V through, and stands in [spice] with the other options; the command benches include the same header and no longer repeat the options. A zero-volt source put in series with a block's supply, to read its current, brought the stall back at the first step (at vtrig's branch) in the power and ring decks; a 1 mohm resistor in its place does not, so block currents are read that way.
 
 ## Band budget with temperature
 
@@ -177,6 +195,12 @@ The first band run put the supply step in the wrong direction: the series source
 ## Ring at its fastest
 
 The ring at ff and code 0 runs at 553 MHz, and the divider divides it (testmode at ff with code 0, first divided edge 1.4 ns after the mode change). At ss and code 15 it runs at 203 MHz (testmode at ss). Both lie inside the divider's 150 MHz to 1 GHz. The first testmode deck stopped at 320 ns, which held only three of the four divided periods at ss; it now runs to 420 ns. The ring search in trim and band had the same fault at ss (the first rising divided edge can come a whole divided period after the mode change) and now runs five divided periods and a margin.
+
+The first cut's ring search recorded a failed measure as the previous code's frequency, because a failed meas keeps its vector's old value and its error reaches stderr only (Design review, case 19). The search now clears both crossings before each measure and echoes them, the bench checks them in Python and fails on any other error in stderr, and the search must end on two neighbouring codes (or an end of the range). A copy of the trim bench's ring search at tt with TEST_EN held low echoed `ring_code 8 -1 -1` and ended without a bracket; its output is kept as tests/cases/ring_dead.txt, which the search's parser must refuse.
+
+The search measures code 8, then the code that the slope predicts, then moves by the measured slope between the last two codes until the highest code at or above the target and the lowest below it are neighbours: two or three codes in the runs at every corner. Each trial runs in pieces of one divided period from the shortest plausible period and stops once the ninth crossing of the divided output after 10 ns is in, so that it costs about what the code needs; the longest period the code can have (code 8 under 5 ns, and 7% of code 8's period more for each code above it) caps it. Crossings 1 and 9 are four divided periods apart whatever the divider's duty cycle.
+
+The testmode bench now stops at 210 ns, which holds the ring_start row's 200 ns, and reads the ring over the two divided periods after the first edge.
 
 ## Bench CPU time
 
