@@ -22,8 +22,9 @@ crail rail vss 1n
 
 * grid to the port, with the supply step in series
 * the source leads the port by the grid's rc with the ip's 0.61 nF and makes up the rail's
-* share of the charge, so that the port itself moves by step_v in 0.5 ns
-.param step_lead={0.64*step_v} step_peak={2.3*step_v} step_hold={1.66*step_v}
+* share of the charge, so that the port itself moves by step_v in 0.5 ns; scaled 2% up once
+* the transmitter's own current left the port at 99.98 mV at ff
+.param step_lead={0.655*step_v} step_peak={2.35*step_v} step_hold={1.7*step_v}
 rgrid rail grid 0.5
 vstep vdd_port grid pwl(0 0 {step_at} 0 {step_at+1p} {step_lead} {step_at+0.5n} {step_peak} {step_at+0.501n} {step_hold})
 

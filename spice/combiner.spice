@@ -57,9 +57,10 @@ xlowp0c slot0 true1 lower0 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=1
 xlowp0d slot0 true2 lower0 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.15 pd=35.58 ps=71.16
 * keeper, holds s high while the feet are off; minimum, it only fights leakage
 xkeep0 slot0 en0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* finger gate driver; hvt pmos, off at rest across the full supply, 80 um for a top of
-* 0.95 vdd at ss_hot; the nmos holds the gate down against the drain's miller kick
-xgatep0 gate0 slot0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=80 l=0.15 ad=11.6 as=14.5 pd=82.32 ps=102.9
+* finger gate driver; hvt pmos, off at rest across the full supply, 68 um for a top of
+* 0.95 vdd at ss_hot with margin and the 400 uW row (80 um drew 402 uW at tt);
+* the nmos holds the gate down against the drain's miller kick
+xgatep0 gate0 slot0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=68 l=0.15 ad=9.86 as=12.32 pd=70.32 ps=87.9
 xgaten0 gate0 slot0 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 xtruen1a slot1 true3 truestack1 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.18 ad=6.525 as=13.05 pd=45.58 ps=91.16
@@ -77,7 +78,7 @@ xlowp1b lower1 comp4 vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.
 xlowp1c slot1 true3 lower1 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.15 pd=35.58 ps=71.16
 xlowp1d slot1 true4 lower1 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.15 pd=35.58 ps=71.16
 xkeep1 slot1 en1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgatep1 gate1 slot1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=80 l=0.15 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xgatep1 gate1 slot1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=68 l=0.15 ad=9.86 as=12.32 pd=70.32 ps=87.9
 xgaten1 gate1 slot1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 xtruen2a slot2 true5 truestack2 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.18 ad=6.525 as=13.05 pd=45.58 ps=91.16
@@ -95,7 +96,7 @@ xlowp2b lower2 comp6 vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.
 xlowp2c slot2 true5 lower2 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.15 pd=35.58 ps=71.16
 xlowp2d slot2 true6 lower2 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.15 pd=35.58 ps=71.16
 xkeep2 slot2 en2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgatep2 gate2 slot2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=80 l=0.15 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xgatep2 gate2 slot2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=68 l=0.15 ad=9.86 as=12.32 pd=70.32 ps=87.9
 xgaten2 gate2 slot2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 xtruen3a slot3 true7 truestack3 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.18 ad=6.525 as=13.05 pd=45.58 ps=91.16
@@ -113,7 +114,7 @@ xlowp3b lower3 comp8 vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.
 xlowp3c slot3 true7 lower3 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.15 pd=35.58 ps=71.16
 xlowp3d slot3 true8 lower3 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.15 pd=35.58 ps=71.16
 xkeep3 slot3 en3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgatep3 gate3 slot3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=80 l=0.15 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xgatep3 gate3 slot3 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=68 l=0.15 ad=9.86 as=12.32 pd=70.32 ps=87.9
 xgaten3 gate3 slot3 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 xtruen4a slot4 true9 truestack4 vss sky130_fd_pr__nfet_01v8_lvt w=45 l=0.18 ad=6.525 as=13.05 pd=45.58 ps=91.16
@@ -131,7 +132,7 @@ xlowp4b lower4 comp10 vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10
 xlowp4c slot4 true9 lower4 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.15 pd=35.58 ps=71.16
 xlowp4d slot4 true10 lower4 vdd sky130_fd_pr__pfet_01v8 w=35 l=0.15 ad=5.075 as=10.15 pd=35.58 ps=71.16
 xkeep4 slot4 en4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xgatep4 gate4 slot4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=80 l=0.15 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xgatep4 gate4 slot4 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=68 l=0.15 ad=9.86 as=12.32 pd=70.32 ps=87.9
 xgaten4 gate4 slot4 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 .ends
