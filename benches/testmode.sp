@@ -11,7 +11,7 @@ xdut trig tune0 tune1 tune2 tune3 width0 width1 tx_en test_en test_out drain rfo
 set num_threads=1
 save v(test_out) v(vss) v(vdd_port)
 * the row needs the first divided edge within 200 ns; the ring is read over the two divided
-* periods that follow it, which fit at code 15 and ss (79 ns each)
+* periods that follow it, which fit at code 15 and ss (94 ns each, 170 MHz ring)
 tran 50p 210n
 let half = v(vdd_port)[0] / 2
 meas tran first_edge when v(test_out)=$&half cross=1 from=5.3n

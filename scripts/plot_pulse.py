@@ -15,7 +15,7 @@ def main():
     parser = argparse.ArgumentParser(description="pulse and energy spectral density from a tx run")
     parser.add_argument("run", help="a tx run folder, e.g. build/signoff/scuwa/spec/tx/tt")
     parser.add_argument("--out", default="doc/pulse_tt.png")
-    parser.add_argument("--title", default="tx at tt, code 8, ten taps, schematic, sign-off run; drawn by scripts/plot_pulse.py")
+    parser.add_argument("--title", default="tx at tt, code 8, ten taps, extracted delay blocks, sign-off run; drawn by scripts/plot_pulse.py")
     args = parser.parse_args()
     data = waveform.read(Path(args.run) / "tx2")
     t = data["time"]

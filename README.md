@@ -1,6 +1,6 @@
 # Scuwa
 
-Scuwa is an impulse-radio UWB transmitter IP for SKY130, made for a sensor-node chip. Every edge on its trigger pin, rising or falling, sends one pulse of at least 1 pJ centred near 4.1 GHz into a 50 ohm antenna. The edge runs down ten RC delay blocks of 122 ps each; the alternating taps are combined into five half-cycle slots, each of which drives one finger of a 5 V NMOS power amplifier. An off-chip inductor and an on-chip MIM capacitor match the common drain to 50 ohm. In test mode the chain is closed into a ring, divided by 16 and brought out on TEST_OUT, so that a tester can count it and trim the 4-bit delay code.
+Scuwa is an impulse-radio UWB transmitter IP for SKY130, made for a sensor-node chip. Every edge on its trigger pin, rising or falling, sends one pulse of at least 1 pJ centred near 4.1 GHz into a 50 ohm antenna. The edge runs down ten RC delay blocks of 122 ps each. Every tap is read once and carried as an edge, in a true and a complement copy, to five slot stages beside the power amplifier; slot j is tap 2j+1 XNOR tap 2j+2, formed in the last two stages before the gate of finger j of a 5 V NMOS amplifier. An off-chip inductor and an on-chip MIM capacitor match the common drain to 50 ohm. In test mode the chain is closed into a ring, divided by 16 and brought out on TEST_OUT, so that a tester can count it and trim the 4-bit delay code.
 
 ```
 TRIG ──▶ receiver ──▶ lead-in ──▶ mux ──N0──▶ D1 ─T1─▶ D2 ─T2─▶ ··· ─T9─▶ D10 ─T10─┐
@@ -9,39 +9,52 @@ TRIG ──▶ receiver ──▶ lead-in ──▶ mux ──N0──▶ D1 ─
                                                      │ ring tap                   │
                                                      ▼                            │
                                             TSPC ÷16 ──▶ TEST_OUT                 │
-         T1..T10 ──▶ combiner (5 XNOR slots) ──▶ 5 PA drivers ──▶ 5 PA fingers ───┘
+  T1..T10 ──▶ readers ──▶ edge copies (true, complement) ──▶ 5 slot stages ──▶ 5 PA fingers
                                                                    │ DRAIN ── L_x ── 1.8 V (board)
                                                                    └─ C_s ── RFOUT ── 50 ohm
 ```
 
-Every delay block, the lead-in and the closure get the same TUNE code; the width code enables six, eight or ten taps.
+Every delay block, the lead-in and the closure get the same TUNE code; the width code enables six, eight or ten taps. The delay block is drawn (scripts/layout_delay_block.py, `make layout`), and every transmitter simulation uses its extraction (capacitance only); the other blocks are hand-written netlists with estimated wire loads.
+
+![Layout of the delay block: inverter and switches below, stage resistor, MIM array with its dummy ring above](doc/delay_block_layout.png)
 
 ## Results
 
-Figures from the schematic with estimated wire loads, taken from the `signoff run signoff/scuwa.toml` of this commit (printed by `make test`). None comes from an extracted layout or from the model yet. Rows not yet met are listed with their figures in signoff/pending.
+Figures from `signoff run signoff/scuwa.toml` and `signoff run signoff/delay_block.toml` of this commit (printed by `make test`), each at its worst corner. Every figure simulates the extracted delay block with the other blocks as netlists ("extracted chain"). Rows not yet met are listed with their figures and causes in signoff/pending. No figure comes from the model yet.
 
-| Figure | Value | Limit | Bench, corner |
+| Figure | Value | Limit | Bench, worst corner |
 |---|---|---|---|
-| Centre frequency, code 8, rising / falling edge | 4.029 / 4.032 GHz | 3.9 to 4.3 GHz | tx, tt |
-| −10 dB band, code 8 | 3.50 to 4.56 GHz | | tx, tt |
-| Pulse energy, code 8, rising / falling edge | 3.32 / 3.55 pJ | at least 1 pJ | tx, tt |
-| Drive half-cycles at widths 10, 8, 6 | 10, 8, 6 | 10 at width 10 | tx, every corner |
-| Finger gate at rest | 12 nV or less | at most 0.1 V (own row) | tx, every corner |
-| VDD droop at the port during a pulse | 8.7 mV | at most 20 mV (own row) | tx, worst corner tt |
-| Drain peak, largest drain-to-gate | 3.01 V, 3.25 V | 10.5 V, 5 V (own rows) | tx, worst corner tt |
-| Average power at 10 MHz, code 15 | 281 µW | at most 400 µW | power, tt |
-| Idle power | 0.79 µW | at most 2 µW | idle, ff |
-| First divided edge in test mode, code 15 | 3.4 ns | at most 200 ns | testmode, worst corner ss |
-| Ring frequency in test mode, code 15 | 282 MHz | | testmode, tt |
-| Trimmed code, prediction, transmitted fc | 8, 4.033 GHz, 4.032 / 4.033 GHz | within 3% | trim, tt |
-| Pulse pair against isolated pulses | 0.29 dB | at most 1 dB | trim, tt |
-| −10 dB band at the code trimmed at 1.8 V, −20 to 85 C, 1.7 to 1.9 V and steps | 3.27 to 4.90 GHz | 3.1 to 5.0 GHz | band, tt |
-| Stage delay at code 8 | 121.3 ps | 122 ps | delay_block, tt |
-| Supply sensitivity of the stage, worst code | 7.3% per 100 mV | at most 4% (own row) | delay_block, tt |
+| Centre frequency at the code nearest 4.1 GHz, five mismatch samples | 4.06 to 4.17 GHz | 3.9 to 4.3 GHz | tune, tt sample 2 |
+| Test-mode prediction against the transmitted centre frequency | 1.53% | at most 3% | trim, ss |
+| −10 dB band at the code trimmed at 27 C and 1.8 V, −20 to 85 C, 1.7 to 1.9 V and steps: lower edge | 3.059 GHz (missed) | at least 3.1 GHz | band, tt |
+| the same, upper edge | 4.906 GHz | at most 5.0 GHz | band, ss |
+| the same, width | 966 MHz | at least 500 MHz | band, tt |
+| Pulse energy at the trimmed code | 1.25 pJ | at least 1 pJ | trim, ss_hot |
+| Pulse pair against isolated pulses | 0.52 dB | at most 1 dB | trim, ss_hot |
+| Average power at 10 MHz, code 15 | 393 µW | at most 400 µW | power, tt |
+| Idle power | 1.78 µW | at most 2 µW | idle, ff |
+| Centre frequency, code 8, rising / falling edge | 4.011 / 3.985 GHz | 3.9 to 4.3 GHz | tx, tt |
+| Pulse energy, code 8, rising / falling edge | 2.76 / 2.74 pJ | at least 1 pJ | tx, tt |
+| Drive half-cycles at widths 10, 8, 6 | 10, 8, 6 | 10, 8, 6 (own rows) | tx, every corner |
+| Finger gate at rest | 12 nV | at most 0.1 V (own row) | tx, ff |
+| VDD droop at the port during a pulse | 15.6 mV | at most 20 mV (own row) | tx, ff |
+| Drain peak, largest drain-to-gate | 3.03 V, 3.31 V | 10.5 V, 5 V (own rows) | tx, ff |
+| First divided edge in test mode, code 15 | 3.85 ns | at most 200 ns | testmode, ss |
+| Narrowest finger gate pulse over the slot pitch, trimmed code | 1.08 τ | at least 0.8 τ (own row) | trim, ff |
+| Lowest finger gate top, trimmed code | 1.005 VDD | at least 0.95 VDD (own row) | trim, ss_hot |
+| Port movement in the band bench's 0.5 ns step | 102.3 mV | at least 100 mV (own row) | band, ff |
+| Stage delay at code 8 | 123.2 ps | 115.9 to 128.1 ps (own row) | delay_block, tt |
+| Stage delay at code 8, block alone | 123.4 ps | 115.9 to 128.1 ps | delay_block configuration, tt |
+| Stage delay at code 0, slow corners | 109.0 ps | at most 120.5 ps (own row) | delay_block, ss_hot |
+| Stage delay at code 15, fast corner | 130.1 ps | at least 128.2 ps (own row) | delay_block, ff |
+| Largest step of codes 0 to 4 and 8 to 9 | 7.0% (missed) | at most 6% (own row) | delay_block, ss |
+| Supply sensitivity of the stage, worst code | 10.7% per 100 mV (missed) | at most 4% (own row) | delay_block, ss |
 
-![Pulse at the antenna and its energy spectral density at tt, both trigger edges](doc/pulse_tt.png)
+The drawn delay block is 26.40 × 72.95 µm, with zero DRC errors in KLayout and Magic and an LVS match in netgen (signoff/delay_block.toml).
 
-At ss_hot the pulses are lost at the trimmed code, so trim, energy, band and fc_reach fail there (band at ss too, where the code trimmed at 27 C loses a pulse at 85 C); at every corner the stage's supply sensitivity is above 4% per 100 mV. The design notes give the causes and the next steps.
+![Pulse at the antenna and its energy spectral density at tt, code 8, both trigger edges](doc/pulse_tt.png)
+
+The band's lower edge misses at tt at −20 C and 1.7 V: the stage's supply sensitivity and its drift from the 27 C trim to −20 C take more than the band budget's shares. The design notes give the causes and the attempts.
 
 ## Use
 
@@ -50,7 +63,7 @@ On a fresh clone, these two commands set up what they need (a Python virtual env
     make tx CORNER=tt CODE=8 WIDTH=10
     make test
 
-`make tx` simulates the whole transmitter from the trigger pin to 50 ohm for both trigger edges and prints the centre frequency, the −10 dB band and the energy of the chosen width. `make test` runs the measurement tests, then `signoff run signoff/scuwa.toml` on every row and corner, and prints signoff/pending. CI runs `make test` through .ci/run.
+`make tx` simulates the whole transmitter from the trigger pin to 50 ohm for both trigger edges and prints the centre frequency, the −10 dB band and the energy of the chosen width. `make test` runs the measurement tests, builds the delay block's GDS, then runs `signoff run` on signoff/scuwa.toml (every row and corner) and on signoff/delay_block.toml (DRC, LVS, extraction and the block's row), and prints signoff/pending. CI runs `make test` through .ci/run.
 
 | Target | Does |
 |---|---|
@@ -61,13 +74,15 @@ On a fresh clone, these two commands set up what they need (a Python virtual env
 | `make tables` | gm/ID and stage-delay tables in tables/ from kit sweeps |
 | `make fit-k` | refits the ratio K of centre to ring frequency at tt into tables/k_ratio.txt |
 | `make sweep` | delay_block at every corner and the ring at codes 0 and 15 at ss and ff, for the design notes |
+| `make crossings` | each block's shortest bench at the corner crossings that the sign-off corners leave out, for the design notes |
+| `make layout` | build/layout/delay_block.gds from scripts/layout_delay_block.py |
 | `make plot` | doc/pulse_tt.png from the last sign-off run's tx at tt |
 | `make test` | pytest, then the whole sign-off |
 | `make signoff` | the whole sign-off alone |
 
 ## Trim
 
-The tester sets TEST_EN with TX_EN low, counts TEST_OUT over a window of its clock at a few codes, and predicts the centre frequency as K times the ring frequency. K is fitted at tt by `make fit-k` and kept in tables/k_ratio.txt. The code whose prediction is nearest 4.04 GHz is chosen; 4.04 GHz is the middle of the range that both band edges allow and is kept as the one committed parameter in scuwa/trim.py.
+The tester sets TEST_EN with TX_EN low, counts TEST_OUT over a window of its clock at a few codes, and predicts the centre frequency as K times the ring frequency. K is fitted at tt by `make fit-k` and kept in tables/k_ratio.txt (11.8). The code whose prediction is nearest 4.04 GHz is chosen; 4.04 GHz is the middle of the range that both band edges allow and is kept as the one committed parameter in scuwa/trim.py.
 
 ## Ports
 
@@ -94,13 +109,13 @@ The counter is not built yet. It counts TEST_OUT edges in TEST_OUT's own domain 
 |---|---|
 | spice/ | one subcircuit a file: delay_block, delay_chain, combiner, trigger, pa_driver, pa, divider, decap and the top level scuwa_tx |
 | benches/ | board model and the benches: decks with post scripts, and the command benches tune, trim and band |
-| scuwa/ | measurement package (energy, spectrum, band, half-cycles, ring frequency, trim) |
-| scripts/ | table generator, K fit, small front ends of the Make targets |
+| scuwa/ | measurement package (energy, spectrum, band, half-cycles, finger gate pulses, ring frequency and ring search output, trim) |
+| scripts/ | table generator, K fit, the delay block's gdstk layout and its plot, the corner crossings, small front ends of the Make targets |
 | tables/ | generated gm/ID, stage-delay and K tables, each naming its generator |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations (the transmitter, and the drawn delay block), the locked limits and the pending list |
+| doc/ | design review, design notes and the plots |
 
 ## Tools
 
-ngspice 45, Python 3 with numpy, scipy and pytest (installed by the Makefile into .venv), GNU make, and signoff, the sign-off command installed on the machine. signoff is the project's sign-off: it judges every row of signoff/scuwa.toml at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in signoff/pending.
+ngspice 45, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (installed by the Makefile into .venv), GNU make, KLayout (for the layout plot), and signoff, the sign-off command installed on the machine, which runs Magic, netgen and KLayout for the drawn block's DRC, LVS and extraction. signoff is the project's sign-off: it judges every row of every configuration in signoff/ at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in signoff/pending.

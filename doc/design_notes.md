@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix or the next step. Figures are from the schematic with estimated wire loads, and name the run that made them. Runs are `signoff sim signoff/scuwa.toml BENCH --corner C` on the project at the commit that adds the entry.
+Each entry is a failure met while designing, with its cause and the fix or the next step. Figures name the run that made them. Until the delay block was drawn they come from the schematic with estimated wire loads; since then every transmitter figure simulates the block's extraction (capacitance only) with the other blocks as netlists, and an entry says where it used the schematic. Runs are `signoff sim signoff/scuwa.toml BENCH --corner C` on the project at the commit that adds the entry.
 
 ## RC delay stage against its budgets
 
@@ -162,7 +162,7 @@ Sizing was done in a short deck (lead-in and six extracted blocks, readers and c
 - The pull-up fights the stack while a slow copy edge opens the slot, so its width is a knife edge at the slow corners: with 50 um stacks, 50 um of pull-up gave gate tops of 1.71 V or more at ss, ss_hot and 1.65 V, 60 um dropped them to 1.43 V and 70 um lost the pulse. It is 35 um against 45 um stacks.
 - Sharper final copy stages (30 um hvt against 28 um) shorten that fight at ss; wider ones (60 um) widened every pulse by about 40 ps.
 - The reader's threshold and the copies' rise and fall delays add with opposite signs on the two trigger edges. With the first drawn delay block a 19 um reader PMOS balanced them; the block drawn with two fingers has sharper tap edges, and 13.5 um now evens the two copies' overlaps within 10 ps at tt, ss and ss_hot and 20 ps at ff (19 um left 34 ps at tt and 44 ps at ff).
-- The finger gate driver has an 80 um hvt PMOS for a gate top of at least 0.95 VDD at ss_hot and 1.7 V, and a 24 um NMOS against the drain's Miller kick.
+- The finger gate driver has a 68 um hvt PMOS, for a gate top of at least 0.95 VDD at ss_hot and 1.7 V (1.005 VDD in the sign-off run) within the 400 µW row (80 um drew 402 µW at tt), and a 24 um NMOS against the drain's Miller kick.
 
 The two trigger edges' pulses still differ by the delay block's own rise and fall skew, which the stage amplifies about twice: at ss_hot and code 2 the tap spacing is 123 ps on one edge and 108 ps on the other, and the gate pulses 157 and 134 ps in the short deck. The gate_width and gate_top rows and edge_ratio_db of the trim bench watch this at every corner's trimmed code.
 
@@ -170,7 +170,7 @@ The two trigger edges' pulses still differ by the delay block's own rise and fal
 
 The first cut's driver (a NAND and five inverters carrying the slot as a pulse) is gone with the slot path above. Its notes stand for the record: a NAND and three inverters lost the slot at ss_hot (gate peak 0.48 V in a driver bench), and five stages amplified the combiner's width asymmetry at the slow corner.
 
-Fingers of 110 um gave 1.9 to 2.2 pJ at ss_hot once the new slot stage swung the gates fully, and the power bench at tt read 436 µW. The energy goes with about the square of the width and the PA's share of the power with the width: 80 um gave 2.19 pJ at tt, and 90 um gives 2.9 pJ at tt and 1.0 to 1.35 pJ at ss_hot and code 2 (tx at ss_hot with code 2). L_x of 1.5, 1.7 and 1.9 nH gave 1.35, 1.32 and 1.25 pJ on the stronger edge at ss_hot and 2.98, 3.08 and 3.05 pJ at tt (tx with code 2 at ss_hot and code 7 at tt, `--at lx=...`), so L_x stays at 1.5 nH. The drain stays within the 5 V device's ratings (own rows drain_peak and drain_gate).
+Fingers of 110 um gave 1.9 to 2.2 pJ at ss_hot once the new slot stage swung the gates fully, and the power bench at tt read 436 µW. The energy goes with about the square of the width and the PA's share of the power with the width: 80 um gave 2.19 pJ at tt, and 90 um gives 2.7 pJ at tt and 1.25 to 1.41 pJ at ss_hot and code 2 with the present slot stage. L_x of 1.5 and 1.7 nH gave 1.25 and 1.24 pJ on the weaker edge at ss_hot and code 2 (tx at ss_hot, `--at code=2 --at lx=1.5e-9,1.7e-9`, on the commit that adds this entry), and on an earlier cut of the slot stage 2.98 and 3.08 pJ at tt and code 7, so L_x stays at 1.5 nH. The drain stays within the 5 V device's ratings (own rows drain_peak and drain_gate).
 
 ## Idle power
 
@@ -192,6 +192,8 @@ The trim runs at 27 C and 1.8 V, and the node then runs at any temperature from 
 
 The first band run put the supply step in the wrong direction: the series source was written from the grid to the port, so a positive step lowered the port. The source now runs from the port to the grid, and the power and idle benches take the port current with the matching sign.
 
+With the drawn delay block the temperature share is far larger than its 0.5%. In the sign-off run of the commit that adds this paragraph (band at tt, code 8 trimmed at 27 C and 1.8 V), the centre at 1.7 V is 3.72 to 3.75 GHz at 27 C and 3.55 to 3.58 GHz at −20 C, 4.5% lower, and the stage moves 7.5% per 100 mV. The lower edge then falls to 3.059 GHz at −20 C and 1.7 V against 3.1 GHz. The other corners keep both edges (lower edges 3.17 to 3.32 GHz, upper 4.78 to 4.91 GHz). Moving the trim target does not help at tt: its codes 7 and 8 predict 4.160 and 3.992 GHz, the band spans a ratio of 1.568 between its worst upper and lower edges against the 1.613 that 3.1 to 5.0 GHz allows, and half of the 4.2% step is more than the 2.9% left. The target stays at 4.04 GHz and the row is listed; the cause is the stage's sensitivity to supply and temperature (RC delay stage against its budgets).
+
 ## Ring at its fastest
 
 The ring at ff and code 0 runs at 553 MHz, and the divider divides it (testmode at ff with code 0, first divided edge 1.4 ns after the mode change). At ss and code 15 it runs at 203 MHz (testmode at ss). Both lie inside the divider's 150 MHz to 1 GHz. The first testmode deck stopped at 320 ns, which held only three of the four divided periods at ss; it now runs to 420 ns. The ring search in trim and band had the same fault at ss (the first rising divided edge can come a whole divided period after the mode change) and now runs five divided periods and a margin.
@@ -202,19 +204,34 @@ The search measures code 8, then the code that the slope predicts, then moves by
 
 The testmode bench now stops at 210 ns, which holds the ring_start row's 200 ns, and reads the ring over the two divided periods after the first edge.
 
+## Corner crossings
+
+Each block's shortest bench ran once outside CI at the crossings of the specification's ranges that the sign-off corners leave out, with `make crossings` (scripts/crossings.py writes a configuration with these corners and no rows, then runs `signoff sim` on delay_block, tx, testmode and idle) on the commit that adds this entry. The delay block stands for itself, tx for the combiner, edge copies, fingers and decap at code 8, testmode for the trigger's closure and the divider at code 15, and idle for leakage.
+
+| Crossing | τ code 0 / 8 / 15 (ps) | largest step (%) | sens. (%/100 mV) | tx at code 8: fc (GHz), energy (pJ), half-cycles | ring at code 15 (MHz), first divided edge (ns) | idle (µW) |
+|---|---|---|---|---|---|---|
+| ss, −20 C, 1.7 V, typical passives | 101.1 / 157.7 / 219.0 | 6.3 | 10.5 | 3.14 to 3.18, 0.62, 10 / 8 / 6 | 194.8, 3.5 | 0.03 |
+| ff, 85 C, 1.7 V, low passives | 82.5 / 110.2 / 142.4 | 4.9 | 4.7 | 4.41 to 4.44, 1.83, 10 / 8 / 6 | 296.6, 2.3 | 1.30 |
+| ff, −20 C, 1.9 V, low passives | 70.4 / 99.4 / 132.6 | 5.7 | 7.3 | 4.85 to 4.88, 3.07, 10 / 8 / 6 | 323.5, 2.0 | 0.04 |
+| ff, 85 C, 1.9 V, high passives | 85.7 / 123.0 / 170.4 | 6.1 | 4.3 | 3.99 to 4.01, 2.95, 10 / 8 / 6 | 253.2, 2.4 | 1.94 |
+| ss, −20 C, 1.7 V, low passives | 95.0 / 141.3 / 189.4 | 5.6 | 10.3 | 3.52 to 3.55, 0.77, 10 / 8 / 6 | 223.7, 3.2 | 0.03 |
+
+Every block works at every crossing: each trigger edge gives 10, 8 and 6 half-cycles, the finger gates rest below 1 µV, the ring starts within 4 ns and runs inside the divider's range, and code 0 and code 15 still bracket the delay that the trim needs (code 0 at most 101.1 ps at the slow crossings, code 15 at least 132.6 ps at the fast ones). Three figures miss a limit there. The largest step reaches 6.3% (ss, typical passives) and 6.1% (ff, high passives), and the sensitivity 10.5%, both already listed in signoff/pending as delay_step and delay_sensitivity. The energy at code 8 is under 1 pJ at the two ss crossings, where code 8 puts the centre at 3.1 to 3.6 GHz, off the match; the energy row holds at the trimmed code, which this bench does not run. Idle at ff with high passives is 1.94 µW, inside its 2 µW but with little margin, most of it the bank units relaxing after the edge (Idle power).
+
 ## Bench CPU time
 
-CPU time of one run at tt (user time of `signoff sim` with its ngspice runs), against the architecture's budget:
+Time of each bench in the sign-off run of the commit that adds this table (`signoff run signoff/scuwa.toml` on 8 cores, one ngspice thread a run, so a run's time from its first to its last file is its CPU time), summed over its runs:
 
-| Bench | CPU per run | Budget |
-|---|---|---|
-| tx, three widths | 40 s | 2 min |
-| tune, one sample | 35 s (two transmit runs) | 3 min |
-| trim | 356 s (ring search 5 min, two transmit runs) | 8 min |
-| band | 530 s (ring search 5 min, fifteen transmit runs) | 10 min |
-| power | 99 s | 2 min |
-| idle (ff) | 36 s | 1 min |
-| testmode | 115 s | 2 min |
-| delay_block | 60 s | none set |
+| Bench | Runs | CPU | Architecture's budget a run |
+|---|---|---|---|
+| band | 4 | 26.7 min | 10 min |
+| trim | 4 | 20.6 min | 8 min |
+| tune | 20 (5 samples at 4 corners) | 12.0 min | 3 min |
+| testmode | 4 | 5.3 min | 2 min |
+| tx | 4 | 3.7 min | 2 min |
+| delay_block | 4 | 3.1 min | none set |
+| power | 1 | 1.7 min | 2 min |
+| idle | 1 | 0.8 min | 1 min |
+| all benches | 42 | 73.9 min | |
 
-The ring search takes most of trim and band: four or five codes of four divided periods each, about 70 s of simulation a code at 50 ps steps.
+The planted fault reruns tx at four corners (about 4 minutes), and signoff/delay_block.toml (DRC, LVS, extraction and the block's row) takes under a minute, so the analog sign-off stays near 80 of its 150 CPU minutes. The ring searches take most of trim and band; before their runs were cut into pieces that stop at the ninth divided crossing, a trim at tt took 8.6 minutes. With every drawn finger as its own transistor (24 a block) a ring simulation took twice the CPU of the same extraction with its fingers merged, so the block is drawn with two fingers a device (12 a block).
