@@ -220,18 +220,18 @@ Every block works at every crossing: each trigger edge gives 10, 8 and 6 half-cy
 
 ## Bench CPU time
 
-Time of each bench in the sign-off run of the commit that adds this table (`signoff run signoff/scuwa.toml` on 8 cores, one ngspice thread a run, so a run's time from its first to its last file is its CPU time), summed over its runs:
+Time of each bench in the clean CI run of commit 06b77cb (`.ci/run` on a fresh clone beside a copy of the shared files, with an empty HOME, on 8 cores; one ngspice thread a run, so a run's time from its first to its last file is its CPU time), summed over its runs:
 
 | Bench | Runs | CPU | Architecture's budget a run |
 |---|---|---|---|
-| band | 4 | 26.7 min | 10 min |
-| trim | 4 | 20.6 min | 8 min |
-| tune | 20 (5 samples at 4 corners) | 12.0 min | 3 min |
-| testmode | 4 | 5.3 min | 2 min |
-| tx | 4 | 3.7 min | 2 min |
-| delay_block | 4 | 3.1 min | none set |
-| power | 1 | 1.7 min | 2 min |
-| idle | 1 | 0.8 min | 1 min |
-| all benches | 42 | 73.9 min | |
+| band | 4 | 32.7 min | 10 min |
+| trim | 4 | 24.6 min | 8 min |
+| tune | 20 (5 samples at 4 corners) | 14.4 min | 3 min |
+| testmode | 4 | 6.3 min | 2 min |
+| tx | 4 | 4.0 min | 2 min |
+| delay_block | 4 | 3.7 min | none set |
+| power | 1 | 1.8 min | 2 min |
+| idle | 1 | 0.5 min | 1 min |
+| all benches | 42 | 88.0 min | |
 
-The planted fault reruns tx at four corners (about 4 minutes), and signoff/delay_block.toml (DRC, LVS, extraction and the block's row) takes under a minute, so the analog sign-off stays near 80 of its 150 CPU minutes. The ring searches take most of trim and band; before their runs were cut into pieces that stop at the ninth divided crossing, a trim at tt took 8.6 minutes. With every drawn finger as its own transistor (24 a block) a ring simulation took twice the CPU of the same extraction with its fingers merged, so the block is drawn with two fingers a device (12 a block).
+The whole `.ci/run` of that clone took 91.3 CPU minutes (user time from `/usr/bin/time -v`, with the package installs and the tests) and 13.0 minutes of wall time. The planted fault reruns tx at four corners (3.6 minutes), and signoff/delay_block.toml (DRC, LVS, extraction and the block's row) takes under a minute, so the analog sign-off stays near 92 of its 150 CPU minutes. The ring searches take most of trim and band; before their runs were cut into pieces that stop at the ninth divided crossing, a trim at tt took 8.6 minutes. With every drawn finger as its own transistor (24 a block) a ring simulation took twice the CPU of the same extraction with its fingers merged, so the block is drawn with two fingers a device (12 a block).
