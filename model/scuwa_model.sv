@@ -86,8 +86,12 @@ module scuwa_model #(
         last_close = -1.0e9;
     end
 
+    // only a move between known levels is an edge, not the trigger's first value
+    logic last_trig = 1'bx;
+    event launched;
+
     always @(trig) begin
-        if (tx_en && !test_en) begin : edge_launch
+        if ((last_trig === 1'b0 || last_trig === 1'b1) && trig === ~last_trig && tx_en && !test_en) begin : edge_launch
             real tau, open_ps, close_ps;
             tau = tau_ps(tune, vdd);
             open_ps = trig ? OPEN_RISE_PS : OPEN_FALL_PS;
@@ -98,7 +102,9 @@ module scuwa_model #(
                 if (closes[j] > last_close)
                     last_close = closes[j];
             end
+            -> launched;
         end
+        last_trig = trig;
     end
 
     function real ramp(input real t);
@@ -135,6 +141,7 @@ module scuwa_model #(
     //   lo io' = vr - (ro + rant) io
 
     real vd, vr, ix, io;
+    event stepped;
 
     task slope(input real t_ps, input real d_v, input real r_v, input real x_a, input real o_a,
                          output real dd, output real dr, output real dx, output real dout);
@@ -177,8 +184,8 @@ module scuwa_model #(
         busy = 1'b0;
     end
 
-    always @(trig) begin
-        if (tx_en && !test_en && !busy) begin : integrate
+    always @(launched) begin
+        if (!busy) begin : integrate
             integer steps, quiet;
             busy = 1'b1;
             vd = vdd;
@@ -191,6 +198,7 @@ module scuwa_model #(
                 #(STEP_PS);
                 rk4_step($realtime - STEP_PS);
                 v_antenna = RANT_OHM * io;
+                -> stepped;
                 steps++;
                 if (steps > MAX_STEPS)
                     $fatal(1, "scuwa_model: the match has not settled %0d steps after an edge", MAX_STEPS);

@@ -24,6 +24,31 @@ def read_text(path):
 def read(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
+    names, data, lines = _table(path)
+
+    # time order
+    step = np.diff(data[:, 0])
+    back = np.flatnonzero(step < 0)
+    if back.size:
+        raise MeasureError(f"{path}:{lines[2 + back[0]][0]}: time goes backwards")
+
+    # ngspice can repeat a time point at a breakpoint, keep the last row of each
+    data = data[np.append(step > 0, True)]
+    if len(data) < SHORTEST:
+        raise MeasureError(f"{path}: {len(data)} distinct time points, need {SHORTEST}")
+
+    columns = {name: data[:, column] for column, name in enumerate(names)}
+    columns["time"] = data[:, 0]
+    return columns
+
+
+def read_sweep(path):
+    """Columns of a wrdata file of a nested dc sweep, whose scale restarts at every outer step."""
+    names, data, _ = _table(Path(path))
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def _table(path):
     text = read_text(path)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1)]
@@ -53,21 +78,7 @@ def read(path):
     bad = np.flatnonzero(~np.all(np.isfinite(data), axis=1))
     if bad.size:
         raise MeasureError(f"{path}:{lines[1 + bad[0]][0]}: value is not finite")
-
-    # time order
-    step = np.diff(data[:, 0])
-    back = np.flatnonzero(step < 0)
-    if back.size:
-        raise MeasureError(f"{path}:{lines[2 + back[0]][0]}: time goes backwards")
-
-    # ngspice can repeat a time point at a breakpoint, keep the last row of each
-    data = data[np.append(step > 0, True)]
-    if len(data) < SHORTEST:
-        raise MeasureError(f"{path}: {len(data)} distinct time points, need {SHORTEST}")
-
-    columns = {name: data[:, column] for column, name in enumerate(names)}
-    columns["time"] = data[:, 0]
-    return columns
+    return names, data, lines
 
 
 def write(path, columns):
