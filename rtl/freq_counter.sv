@@ -138,8 +138,10 @@ module freq_counter (
             epoch_meta <= epoch;
             epoch_sync <= epoch_meta;
 
-            // a new epoch starts a new count, whatever the ring missed while it stood still
-            if (epoch_sync != run_epoch) begin
+            // a new epoch or the gate's rise starts a new count, whatever the ring missed while
+            // it stood still: after an odd number of measurements that the ring missed, the
+            // one-bit epoch reads as the ring's own again, and only the gate shows the new one
+            if (epoch_sync != run_epoch || (gate_sync && !gate_last)) begin
                 run_epoch  <= epoch_sync;
                 edges      <= {19'd0, gate_sync};
                 edges_full <= 1'b0;

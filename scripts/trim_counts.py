@@ -12,7 +12,7 @@ def main():
     args = parser.parse_args()
     try:
         counts, window, clock = trim.read_counts(args.counts)
-        predictions = {code: trim.predict_ghz(trim.ring_from_count(count, window, clock), trim.K_RATIO)
+        predictions = {code: trim.predict_ghz(trim.ring_from_count(count, window, clock, code=code), trim.K_RATIO)
                        for code, count in counts.items()}
         code = trim.choose_code(predictions)
     except MeasureError as error:

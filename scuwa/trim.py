@@ -33,18 +33,40 @@ HIGHEST_CODE = 15
 # predictions within 1 Hz count as a tie, so that float rounding cannot split one
 TIE_GHZ = 1e-9
 
+# fewest counts at a code that a trim takes: one count is then at most 0.33% of the ring
+# frequency, a ninth of the 3% trim budget (design review, case 18: 40 counts make one 2.5%)
+MIN_COUNT = 300
 
-def ring_from_count(count, window_cycles, f_clk, divide=16):
-    """Ring frequency in Hz from a count of divided edges over window_cycles clock cycles."""
+
+def ring_from_count(count, window_cycles, f_clk, divide=16, code=None):
+    """Ring frequency in Hz from a count of divided edges over window_cycles clock cycles.
+
+    A count under MIN_COUNT is refused: the window is too short to trim on.
+    """
     count = _integer(count, "count")
     window_cycles = _integer(window_cycles, "window_cycles")
     divide = _integer(divide, "divide")
     f_clk = finite(f_clk, "f_clk")
+    where = "" if code is None else f"code {code}: "
     if count <= 0:
-        raise MeasureError(f"count is {count}, the ring is dead")
+        raise MeasureError(f"{where}count is {count}, the ring is dead")
     if window_cycles <= 0 or divide <= 0 or f_clk <= 0:
         raise MeasureError(f"window_cycles ({window_cycles}), divide ({divide}) and f_clk ({f_clk:g}) must be positive")
+    if count < MIN_COUNT:
+        raise MeasureError(too_few(count, window_cycles, code))
     return count * divide * f_clk / window_cycles
+
+
+def too_few(count, window_cycles, code=None):
+    """Why a count under MIN_COUNT is refused, and the window that would give enough."""
+    where = "" if code is None else f" at code {code}"
+    needed = window_cycles * MIN_COUNT / count
+    cycles = 16
+    while cycles < needed:
+        cycles *= 2
+    return (f"count {count}{where} over a window of {window_cycles} cycles is fewer than {MIN_COUNT}; "
+            f"one count is {100 / count:.2g}% of the ring frequency, so count again over a longer window "
+            f"(at least {cycles} cycles)")
 
 
 def predict_ghz(f_ring_hz, k):
@@ -139,6 +161,14 @@ def read_counts(path):
     for name in ("window_cycles", "f_clk_hz"):
         if name not in settings:
             raise MeasureError(f"{path}: {name} is missing")
+
+    # a zero count is a dead ring, which ring_from_count reports as such; of the short counts
+    # the lowest is named, since its window is the one needed
+    short = {code: count for code, count in counts.items() if 0 < count < MIN_COUNT}
+    if short:
+        code = min(short, key=lambda each: (short[each], each))
+        others = "" if len(short) == 1 else f" (codes {', '.join(str(each) for each in sorted(short))} are short)"
+        raise MeasureError(f"{path}: {too_few(short[code], settings['window_cycles'], code)}{others}")
     return counts, settings["window_cycles"], settings["f_clk_hz"]
 
 

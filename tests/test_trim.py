@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -6,6 +8,7 @@ from scuwa import MeasureError, trim
 from scuwa.trim import TARGET_GHZ, choose_code, error_pct, next_code, predict_ghz, read_counts, ring_from_count
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 
 SETTINGS = "window_cycles = 4096\nf_clk_hz = 10e6\n"
 
@@ -29,6 +32,21 @@ def test_ring_from_count():
 def test_ring_from_count_rejects(count, window_cycles, f_clk):
     with pytest.raises(MeasureError):
         ring_from_count(count, window_cycles, f_clk)
+
+
+def test_ring_from_count_takes_300():
+    assert ring_from_count(300, 4096, 10e6) == pytest.approx(300 * 16 * 10e6 / 4096)
+
+
+@pytest.mark.parametrize("count", [1, 40, 299])
+def test_ring_from_count_refuses_fewer_than_300(count):
+    with pytest.raises(MeasureError, match=rf"count {count} at code 8 over a window of 16 cycles .*longer window"):
+        ring_from_count(count, 16, 10e6, code=8)
+
+
+def test_ring_from_count_dead_ring_names_the_code():
+    with pytest.raises(MeasureError, match="code 8: count is 0, the ring is dead"):
+        ring_from_count(0, 4096, 10e6, code=8)
 
 
 # prediction
@@ -163,6 +181,54 @@ def test_read_counts_missing(tmp_path):
 def test_read_counts_rejects(tmp_path, text):
     with pytest.raises(MeasureError):
         read_counts(counts_file(tmp_path, text))
+
+
+# too few counts to trim on (design review, case 18)
+
+def test_read_counts_refuses_40_counts():
+    with pytest.raises(MeasureError) as caught:
+        read_counts(CASES / "counts_short.txt")
+    message = str(caught.value)
+    assert "count 40 at code 8" in message
+    assert "window of 16 cycles" in message
+    assert "fewer than 300" in message
+    assert "longer window (at least 128 cycles)" in message
+
+
+def test_read_counts_threshold(tmp_path):
+    counts, _, _ = read_counts(counts_file(tmp_path, "window_cycles = 256\nf_clk_hz = 10e6\n8 300\n"))
+    assert counts == {8: 300}
+    with pytest.raises(MeasureError, match="count 299 at code 8"):
+        read_counts(counts_file(tmp_path, "window_cycles = 256\nf_clk_hz = 10e6\n8 299\n"))
+
+
+def test_read_counts_names_the_lowest_short_count(tmp_path):
+    text = "window_cycles = 64\nf_clk_hz = 10e6\n7 170\n8 160\n9 150\n"
+    with pytest.raises(MeasureError, match=r"count 150 at code 9 over a window of 64 cycles.*at least 128 cycles.*codes 7, 8, 9"):
+        read_counts(counts_file(tmp_path, text))
+
+
+def test_read_counts_one_short_code_among_good_ones(tmp_path):
+    with pytest.raises(MeasureError, match="count 299 at code 10"):
+        read_counts(counts_file(tmp_path, "window_cycles = 128\nf_clk_hz = 10e6\n8 320\n9 305\n10 299\n"))
+
+
+def test_make_trim_refuses_40_counts():
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_counts.py"), str(CASES / "counts_short.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "count 40 at code 8" in done.stderr
+    assert "longer window" in done.stderr
+    assert "code =" not in done.stdout
+
+
+def test_make_trim_from_counts():
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim_counts.py"), str(CASES / "counts.txt")],
+                          capture_output=True, text=True, check=True)
+    counts, window_cycles, f_clk_hz = read_counts(CASES / "counts.txt")
+    code = choose_code({code: predict_ghz(ring_from_count(count, window_cycles, f_clk_hz), trim.K_RATIO)
+                        for code, count in counts.items()})
+    assert f"code = {code}\n" in done.stdout
 
 
 def test_read_k_reads_the_committed_form(tmp_path):

@@ -82,7 +82,7 @@ On a fresh clone, these two commands set up what they need (a Python virtual env
 
 ## Trim
 
-The tester sets TEST_EN with TX_EN low, counts TEST_OUT over a window of its clock at a few codes, and predicts the centre frequency as K times the ring frequency. K is fitted at tt by `make fit-k` and kept in tables/k_ratio.txt (11.8). The code whose prediction is nearest 4.04 GHz is chosen; 4.04 GHz is the middle of the range that both band edges allow and is kept as the one committed parameter in scuwa/trim.py.
+The tester sets TEST_EN with TX_EN low, counts TEST_OUT over a window of its clock at a few codes, and predicts the centre frequency as K times the ring frequency. K is fitted at tt by `make fit-k` and kept in tables/k_ratio.txt (11.8). The code whose prediction is nearest 4.04 GHz is chosen; 4.04 GHz is the middle of the range that both band edges allow and is kept as the one committed parameter in scuwa/trim.py. A count file with fewer than 300 counts at any code is refused, with the count, the code and the window named and a longer window asked for: one count is then at most 0.33% of the ring frequency, a ninth of the 3% trim budget.
 
 ## Ports
 
@@ -101,14 +101,31 @@ The tester sets TEST_EN with TX_EN low, counts TEST_OUT over a window of its clo
 
 ## Frequency counter
 
-The counter is not built yet. It counts TEST_OUT edges in TEST_OUT's own domain while a gate, opened for 2^(W+4) cycles of the tester clock and brought over by a two-flop synchroniser, is high, and returns the count under a toggle handshake (ports clk, rst_n, start, window[3:0], ring_div, count[19:0], done, overflow). When TEST_OUT does not toggle, the gate and the handshake never move in the TEST_OUT domain, so the counter must also time out in the clock domain a fixed number of cycles after the window closes, assert done with a count of zero, and re-arm the handshake, so that a dead ring is reported and the next measurement runs without a reset.
+rtl/freq_counter.sv counts TEST_OUT for the tester. It counts TEST_OUT's rising edges in TEST_OUT's own domain while a gate, opened for 2^(W+4) cycles of the tester clock and brought over by a two-flop synchroniser, is high, and returns the count under a toggle handshake tagged with an epoch bit.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | tester clock; everything but the count runs on it |
+| rst_n | input | asynchronous reset, active low; count, done and overflow are 0 in reset |
+| start | input | taken at a rising edge of clk while no measurement runs; opens the gate, clears done, count and overflow |
+| window[3:0] | input | W: the gate is open for 2^(W+4) clk cycles, 16 to 524288; hold it from start to done |
+| ring_div | input | TEST_OUT |
+| count[19:0] | output | TEST_OUT rising edges in the window, valid while done is high |
+| done | output | high from the end of a measurement to the next start |
+| overflow | output | the count saturated at 2^20 − 1, valid while done is high |
+
+The count is the number of TEST_OUT rising edges within the window's 2^(W+4) cycles, within one count for the synchronisers. done rises about three TEST_OUT periods and three clk cycles after the window closes. More than 2^20 − 1 edges hold the count at 1048575 with overflow high. When TEST_OUT does not toggle, or stops inside the window, no count comes back; 2^(W+1) + 16 cycles after the window closes the counter times out and raises done with count 0 and overflow low, and the next start measures without a reset. A ring that starts inside the window gives the edges after its start.
+
+The tester holds TEST_EN high with TX_EN low, and at each code sets TUNE, waits a few TEST_OUT periods, pulses start and reads count when done is high. The ring frequency is count · 16 · f_clk / 2^(W+4). The counts go into a file of `code count` lines with `window_cycles = 2^(W+4)` and `f_clk_hz = ` the clock, and `make trim COUNTS=file` chooses the code (see tests/cases/counts.txt). Every code needs at least 300 counts (see Trim): at 10 MHz a TEST_OUT near 20 MHz gives about two counts a cycle, so W = 4 (256 cycles, about 500 counts) is the shortest window that clears 300 with margin; the bench's count file uses W = 6 (1024 cycles, about 2000 counts).
+
+benches/counter.py (the sign-off bench counter) runs two Icarus benches in the run's folder: benches/counter_tb.sv, the counter on the real-number model's TEST_OUT, which checks every count against the model's ring frequency and against the edges that it sees in the window, and the stopped ring, a ring that starts late, repeated measurements after a timeout and after a count, a 1 MHz clock and overflow (counter.failures); and benches/counter_reset_tb.sv, which counts outputs that are X or Z after the reset is applied (counter.unknown_outputs). It writes the counts that it measured at codes 6 to 10 as a count file and prints the code that scripts/trim_counts.py chooses from it. tests/faults/window_short.patch, a window one cycle short, must fail counter_bench.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | spice/ | one subcircuit a file: delay_block, delay_chain, combiner, trigger, pa_driver, pa, divider, decap and the top level scuwa_tx |
-| benches/ | board model and the benches: decks with post scripts, and the command benches tune, trim and band |
+| benches/ | board model and the benches: decks with post scripts, the command benches tune, trim and band, and the counter's command bench with its two Icarus benches |
 | scuwa/ | measurement package (energy, spectrum, band, half-cycles, finger gate pulses, ring frequency and ring search output, trim) |
 | scripts/ | table generator, K fit, the delay block's gdstk layout and its plot, the corner crossings, small front ends of the Make targets |
 | tables/ | generated gm/ID, stage-delay and K tables, each naming its generator |
@@ -118,4 +135,4 @@ The counter is not built yet. It counts TEST_OUT edges in TEST_OUT's own domain 
 
 ## Tools
 
-ngspice 45, Python 3 with numpy, scipy, matplotlib, pytest and gdstk (installed by the Makefile into .venv), GNU make, KLayout (for the layout plot), and signoff, the sign-off command installed on the machine, which runs Magic, netgen and KLayout for the drawn block's DRC, LVS and extraction. signoff is the project's sign-off: it judges every row of every configuration in signoff/ at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in signoff/pending.
+ngspice 45, Icarus Verilog (iverilog -g2012, for the counter's benches), Python 3 with numpy, scipy, matplotlib, pytest and gdstk (installed by the Makefile into .venv), GNU make, KLayout (for the layout plot), and signoff, the sign-off command installed on the machine, which runs Magic, netgen and KLayout for the drawn block's DRC, LVS and extraction. signoff is the project's sign-off: it judges every row of every configuration in signoff/ at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything failing is listed in signoff/pending.
