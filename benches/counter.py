@@ -1,13 +1,3 @@
-"""Command bench of the test-mode frequency counter, around the real-number model.
-
-Compiles and runs, in $SIGNOFF_DIR, the self-checking bench benches/counter_tb.sv (the counter
-on the model's TEST_OUT) and the reset test benches/counter_reset_tb.sv in Icarus, and prints
-their figures failures and unknown_outputs. The counts that the bench measured at codes 6 to 10
-are written there as a tester's count file, counts.txt, and scripts/trim_counts.py chooses a code
-from it, as make trim COUNTS=file does; the code is printed as a comment. Exits non-zero when a
-compile, a run or the trim fails, or a figure line is missing or unreadable.
-"""
-
 import os
 import re
 import subprocess

@@ -1,12 +1,5 @@
 `timescale 1ps / 1fs
 
-// Reset test of the frequency counter: from the moment rst_n is first low, count, done and
-// overflow must never be X or Z, while rst_n is held low with start, window and ring_div
-// unknown, after its release, through a measurement and a timeout, and across a reset applied
-// in the middle of a window. Outputs are sampled at both clock edges and whenever they
-// change. The last line is 'unknown_outputs = N'; a run that does not finish its
-// measurements stops with an error. Every wait is bounded in clock cycles.
-
 module counter_reset_tb;
 
     // 10 MHz tester clock and a ring_div of about 21 MHz, asynchronous to it

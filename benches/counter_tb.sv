@@ -1,15 +1,5 @@
 `timescale 1ps / 1fs
 
-// Self-checking bench of the test-mode frequency counter around the real-number model's
-// TEST_OUT, at the model's default (tt) parameters. Every count is checked twice: against the
-// count that the model's ring frequency predicts, window * f_testout / f_clk within 2 counts,
-// and against the TEST_OUT rising edges that the bench itself sees in the window's clock
-// cycles, within 1 count (the synchronisers' sampling). Each check prints one line; the last
-// line is 'failures = N'. Every wait is bounded in clock cycles.
-//
-// Lines starting 'trimcount' carry the counts that benches/counter.py writes as a tester's
-// count file.
-
 module counter_tb;
 
     // tester clock, asynchronous to the ring: its own phase and a period that no TEST_OUT

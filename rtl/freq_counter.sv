@@ -17,7 +17,7 @@ module freq_counter (
 
     state_t      state;
     logic        gate;
-    logic        epoch;
+    logic [1:0]  epoch;
     logic [19:0] cycles;
     logic [19:0] timeout;
     logic        ready_meta, ready_sync, ready_seen;
@@ -25,10 +25,10 @@ module freq_counter (
     // ring domain, held stable between reports
     logic [19:0] edges;
     logic        edges_full;
-    logic        run_epoch;
+    logic [1:0]  run_epoch;
     logic [19:0] held_count;
     logic        held_overflow;
-    logic        held_epoch;
+    logic [1:0]  held_epoch;
     logic        ready;
 
     function automatic logic [19:0] window_cycles(input logic [3:0] w);
@@ -49,7 +49,7 @@ module freq_counter (
         if (!rst_n) begin
             state      <= IDLE;
             gate       <= 1'b0;
-            epoch      <= 1'b0;
+            epoch      <= 2'b00;
             cycles     <= '0;
             timeout    <= '0;
             ready_seen <= 1'b0;
@@ -64,7 +64,8 @@ module freq_counter (
                 IDLE: if (start) begin
                     state    <= GATE;
                     gate     <= 1'b1;
-                    epoch    <= ~epoch;
+                    // gray steps, so that the epoch crosses on two flops a bit
+                    epoch    <= {epoch[0], ~epoch[1]};
                     cycles   <= window_cycles(window) - 20'd1;
                     done     <= 1'b0;
                     count    <= '0;
@@ -105,7 +106,7 @@ module freq_counter (
 
     logic ring_rst_meta, ring_rst_n;
     logic gate_meta, gate_sync, gate_last;
-    logic epoch_meta, epoch_sync;
+    logic [1:0] epoch_meta, epoch_sync;
 
     always_ff @(posedge ring_div or negedge rst_n) begin
         if (!rst_n) begin
@@ -122,14 +123,14 @@ module freq_counter (
             gate_meta     <= 1'b0;
             gate_sync     <= 1'b0;
             gate_last     <= 1'b0;
-            epoch_meta    <= 1'b0;
-            epoch_sync    <= 1'b0;
-            run_epoch     <= 1'b0;
+            epoch_meta    <= 2'b00;
+            epoch_sync    <= 2'b00;
+            run_epoch     <= 2'b00;
             edges         <= '0;
             edges_full    <= 1'b0;
             held_count    <= '0;
             held_overflow <= 1'b0;
-            held_epoch    <= 1'b0;
+            held_epoch    <= 2'b00;
             ready         <= 1'b0;
         end else begin
             gate_meta  <= gate;
@@ -139,8 +140,7 @@ module freq_counter (
             epoch_sync <= epoch_meta;
 
             // a new epoch or the gate's rise starts a new count, whatever the ring missed while
-            // it stood still: after an odd number of measurements that the ring missed, the
-            // one-bit epoch reads as the ring's own again, and only the gate shows the new one
+            // it stood still; the epoch repeats after four measurements that the ring missed
             if (epoch_sync != run_epoch || (gate_sync && !gate_last)) begin
                 run_epoch  <= epoch_sync;
                 edges      <= {19'd0, gate_sync};

@@ -101,7 +101,7 @@ The tester sets TEST_EN with TX_EN low, counts TEST_OUT over a window of its clo
 
 ## Frequency counter
 
-rtl/freq_counter.sv counts TEST_OUT for the tester. It counts TEST_OUT's rising edges in TEST_OUT's own domain while a gate, opened for 2^(W+4) cycles of the tester clock and brought over by a two-flop synchroniser, is high, and returns the count under a toggle handshake tagged with an epoch bit.
+rtl/freq_counter.sv counts TEST_OUT for the tester. It counts TEST_OUT's rising edges in TEST_OUT's own domain while a gate, opened for 2^(W+4) cycles of the tester clock and brought over by a two-flop synchroniser, is high, and returns the count under a toggle handshake tagged with a two-bit epoch.
 
 | Port | Direction | Function |
 |---|---|---|
