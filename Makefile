@@ -3,6 +3,8 @@ CODE ?= 8
 WIDTH ?= 10
 JOBS ?= 4
 COUNTS ?=
+PRR ?= 2e6
+PULSES ?= 32
 
 BASE_PYTHON ?= /usr/bin/python3
 PYTHON := .venv/bin/python
@@ -10,7 +12,7 @@ CONFIG := signoff/scuwa.toml
 CONFIGS := signoff/scuwa.toml signoff/delay_block.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all tx testmode trim tables fit-k sweep crossings plot layout test pytest signoff clean
+.PHONY: all tx testmode trim spectrum fits tables fit-k sweep crossings plot layout test pytest signoff clean
 
 all: test
 
@@ -34,6 +36,14 @@ ifeq ($(COUNTS),)
 else
 	$(PYTHON) scripts/trim_counts.py $(COUNTS)
 endif
+
+# spectrum of a long pulse train on the model, from the committed fit of CORNER at its trimmed code
+spectrum: $(PYTHON)
+	$(PYTHON) scripts/spectrum.py --prr $(PRR) --pulses $(PULSES) --corner $(CORNER) $(if $(filter command line,$(origin CODE)),--code $(CODE))
+
+# model fits of the last sign-off run, copied into model/fit_CORNER.svh
+fits:
+	for corner in tt ss ss_hot ff; do cp build/signoff/scuwa/spec/model/$$corner/fit.svh model/fit_$$corner.svh || exit 1; done
 
 tables: $(PYTHON)
 	$(PYTHON) scripts/tables.py -j $(JOBS)

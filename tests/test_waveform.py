@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from scuwa import MeasureError
-from scuwa.waveform import read, trace, window, write
+from scuwa.waveform import read, read_sweep, trace, window, write
 
 CASES = Path(__file__).parent / "cases"
 
@@ -163,3 +163,30 @@ def test_window_bounds_rejected(start, stop):
 def test_trace_rejected(t, v):
     with pytest.raises(MeasureError):
         trace(t, v)
+
+
+# nested dc sweeps
+
+SWEEP = (" v-sweep  v(gate0)  v(drain)  i(vdrain)\n"
+         " 0.0 0.0 0.2 -1e-9\n 0.9 0.9 0.2 -2e-3\n 1.8 1.8 0.2 -5e-3\n"
+         " 0.0 0.0 1.8 -1e-9\n 0.9 0.9 1.8 -4e-3\n 1.8 1.8 1.8 -9e-3\n")
+
+
+def test_sweep_keeps_every_row(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(SWEEP)
+    data = read_sweep(path)
+    assert data["v(drain)"].tolist() == [0.2, 0.2, 0.2, 1.8, 1.8, 1.8]
+    assert data["i(vdrain)"][5] == pytest.approx(-9e-3)
+    with pytest.raises(MeasureError):
+        read(path)
+
+
+def test_sweep_refuses_garbled(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(SWEEP.replace("-4e-3", "-4e-3 7"))
+    with pytest.raises(MeasureError):
+        read_sweep(path)
+    path.write_text(SWEEP.replace("-4e-3", "nan"))
+    with pytest.raises(MeasureError):
+        read_sweep(path)
