@@ -237,7 +237,8 @@ def main():
     data = run_model("model_pair", code, 2, transmit.WINDOWS[0][0], transmit.WINDOWS[1][0] - transmit.WINDOWS[0][0])
 
     # the model rests at zero outside its integrations, which end once the match has settled
-    t = np.concatenate(([0.0], data["time"], [transmit.WINDOWS[1][1]]))
+    end = max(transmit.WINDOWS[1][1], data["time"][-1] + 1e-12)
+    t = np.concatenate(([0.0], data["time"], [end]))
     v = np.concatenate(([0.0], data["v(antenna)"], [0.0]))
     errors, energies = [], []
     for transistor, (start, stop) in zip(pulses, transmit.WINDOWS):

@@ -1,32 +1,33 @@
 `timescale 1ps / 1fs
 
 module scuwa_model #(
+    // defaults are the fit at tt, model/fit_tt.svh
     // stage delay tau(code, vdd) = TAU0_PS + TAU1_PS code + KV_PS_V (vdd - 1.8)
-    parameter real TAU0_PS = 86.8,
-    parameter real TAU1_PS = 5.0,
-    parameter real KV_PS_V = -90.0,
+    parameter real TAU0_PS = 74.3,
+    parameter real TAU1_PS = 6.08,
+    parameter real KV_PS_V = -86.2,
     // closure path over one stage, so that the ring's half period is (10 + KC) tau
-    parameter real KC = 1.8,
+    parameter real KC = 1.779,
     // trigger pin to tap 1
-    parameter real LEAD_PS = 300.0,
+    parameter real LEAD_PS = 433.8,
 
     // finger gates: tap to gate delay at opening and closing, by trigger edge, and 10-90% edge
-    parameter real OPEN_RISE_PS = 150.0,
-    parameter real CLOSE_RISE_PS = 150.0,
-    parameter real OPEN_FALL_PS = 150.0,
-    parameter real CLOSE_FALL_PS = 150.0,
-    parameter real EDGE_PS = 50.0,
+    parameter real OPEN_RISE_PS = 311.5,
+    parameter real CLOSE_RISE_PS = 345.1,
+    parameter real OPEN_FALL_PS = 243.5,
+    parameter real CLOSE_FALL_PS = 279.8,
+    parameter real EDGE_PS = 44.0,
 
     // finger current kp (vg - vt)^alpha tanh(vd / vk)
-    parameter real KP_A = 0.02,
-    parameter real VT_V = 0.7,
-    parameter real ALPHA = 1.3,
-    parameter real VK_V = 0.5,
+    parameter real KP_A = 0.0099851,
+    parameter real VT_V = 0.8302,
+    parameter real ALPHA = 1.33,
+    parameter real VK_V = 0.5125,
 
-    // match: drain node, series mim, output pad; values of the board model
-    parameter real CD_F = 1.0e-12,
-    parameter real CS_F = 0.30e-12,
-    parameter real CP_F = 0.05e-12,
+    // match: capacitances fitted from the pa block, wires and lx from the board model
+    parameter real CD_F = 0.2562e-12,
+    parameter real CS_F = 0.3050e-12,
+    parameter real CP_F = 0.0700e-12,
     parameter real LX_H = 2.5e-9,
     parameter real RX_OHM = 3.96,
     parameter real LO_H = 1.0e-9,
