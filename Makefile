@@ -12,7 +12,7 @@ CONFIG := signoff/scuwa.toml
 CONFIGS := signoff/scuwa.toml signoff/delay_block.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all tx testmode trim spectrum fits tables fit-k sweep crossings plot layout test pytest signoff clean
+.PHONY: all tx testmode trim spectrum fits datasheet tables fit-k sweep crossings plot layout test pytest signoff clean
 
 all: test
 
@@ -44,6 +44,12 @@ spectrum: $(PYTHON)
 # model fits of the last sign-off run, copied into model/fit_CORNER.svh
 fits:
 	for corner in tt ss ss_hot ff; do cp build/signoff/scuwa/spec/model/$$corner/fit.svh model/fit_$$corner.svh || exit 1; done
+
+# tables and plots of doc/datasheet.md from the last sign-off run, which NAME names; run make fits first
+datasheet: $(PYTHON) spectrum
+	test -n "$(NAME)" || { echo "make datasheet needs NAME, the sign-off run's name"; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py --name "$(NAME)"
+	$(PYTHON) scripts/plot_datasheet.py --name "$(NAME)" --spectrum build/spectrum/spectrum_$(CORNER).csv
 
 tables: $(PYTHON)
 	$(PYTHON) scripts/tables.py -j $(JOBS)

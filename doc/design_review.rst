@@ -83,7 +83,7 @@ The first transistor cut was then read as a design review (cases 16 to 23): its 
      - The frequency counter hangs until reset when TEST_OUT does not toggle in its window, so a dead ring is never rejected.
      - serious
      - A timeout in the clock domain after the window closes asserts done with a count of zero and re-arms the handshake.
-     - The counter is not built yet; the rule is part of its description and the case is in signoff/pending.
+     - counter_bench (benches/counter_tb.sv): a stopped ring, a ring that stops inside the window, and the measurements after each without a reset.
    * - 15
      - A transmission-gate XNOR fed by the RC-shaped taps and a one-inverter complement let both gates conduct, and the slot of one trigger edge never reached the driver's threshold.
      - serious
@@ -128,7 +128,7 @@ The first transistor cut was then read as a design review (cases 16 to 23): its 
      - One count is 2.5% of the trim budget when the counter window holds about 40 divided edges.
      - moderate
      - make trim refuses fewer than 300 counts.
-     - Not built yet: the counter and its count reader come with the frequency counter (signoff/pending).
+     - pytest cases of the count reader, among them tests/cases/counts_short.txt with 40 counts, which must be refused.
    * - 24
      - The slot path's trial stage gave a gate top of 1.42 V at ss_hot, where the 110 um finger then carries 0.59 of its current and about 0.35 of the energy, while a width row alone would pass.
      - serious

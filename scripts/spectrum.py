@@ -68,7 +68,7 @@ def main():
         sys.exit(f"spectrum: {error}")
 
     mask = spectrum.mask_dbm_mhz(f)
-    name = folder / f"spectrum_{args.corner}_code{code}_prr{args.prr:g}.csv"
+    name = folder / f"spectrum_{args.corner}.csv"
     with open(name, "w") as handle:
         handle.write(f"# model at {args.corner}, code {code}, {vdd:g} V, {args.pulses} pulses at {args.prr:g} Hz, "
                      f"{spectrum.RBW / 1e6:g} MHz resolution bandwidth\n")

@@ -218,6 +218,44 @@ Each block's shortest bench ran once outside CI at the crossings of the specific
 
 Every block works at every crossing: each trigger edge gives 10, 8 and 6 half-cycles, the finger gates rest below 1 µV, the ring starts within 4 ns and runs inside the divider's range, and code 0 and code 15 still bracket the delay that the trim needs (code 0 at most 101.1 ps at the slow crossings, code 15 at least 132.6 ps at the fast ones). Three figures miss a limit there. The largest step reaches 6.3% (ss, typical passives) and 6.1% (ff, high passives), and the sensitivity 10.5%, both already listed in signoff/pending as delay_step and delay_sensitivity. The energy at code 8 is under 1 pJ at the two ss crossings, where code 8 puts the centre at 3.1 to 3.6 GHz, off the match; the energy row holds at the trimmed code, which this bench does not run. Idle at ff with high passives is 1.94 µW, inside its 2 µW but with little margin, most of it the bank units relaxing after the edge (Idle power).
 
+## Real-number model
+
+model/scuwa_model.sv is one SystemVerilog module. Each trigger edge puts tap k at LEAD + (k - 1) τ with τ = TAU0 + TAU1 · code + KV · (VDD - 1.8), and opens finger j's gate at tap 2j+1 plus an opening delay and closes it at tap 2j+2 plus a closing delay, both by trigger edge, as a ramp of the fitted 10 to 90% edge time. A finger then draws kp (vg - vt)^α tanh(vd / vk). The match (drain capacitance, the bond wire and L_x to the board supply, the series MIM, the output pad, the output bond wire and 50 ohm) is integrated by fourth-order Runge-Kutta at 0.5 ps from each edge until it has settled again, and rests at the supply in between. In test mode TEST_OUT toggles every 16 (10 + KC) τ, which is eight ring periods.
+
+The model bench fits the parameters at every corner from short runs at that corner. The ring search finds the trimmed code and the ring period there, which sets KC. A chain run simulates the whole top level from the trigger pin to the finger gates with the drain held at the supply, at the trimmed code and its neighbours at the corner's supply and at the trimmed code at 1.7, 1.8 and 1.9 V; τ is the slope of the ten taps, and the gate delays are the mean offsets of the five gates' crossings from those taps. A PA run sweeps one finger's gate from 0 to VDD and its drain from 0.2 to 3.0 V for the finger law, and drives the drain and the output at 4.1 GHz for the capacitances of the fingers and the MIM. The model then runs in Icarus with the same two edges 10 ns apart as one transmit run of the transistors, and the centre frequencies of both edges are compared. The bench also runs a train of 16 pulses at 2 MHz for the stretch rows.
+
+| Corner | Trimmed code | Model fc, rising / falling (GHz) | Transistors (GHz) | model_fc | Model / transistor energy (pJ) | PSD at 2 MHz (dBm/MHz) | Side lobe (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 8 | 4.0775 / 4.0758 | 4.0853 / 4.0587 | 0.42% | 2.46 / 2.87 | -50.4 | 17.7 |
+| ss | 2 | 4.1984 / 4.1905 | 4.1914 / 4.1741 | 0.39% | 1.67 / 1.96 | -51.3 | 17.4 |
+| ss_hot | 3 | 4.0649 / 4.0769 | 4.0529 / 4.0583 | 0.46% | 1.24 / 1.29 | -52.2 | 17.6 |
+| ff | 14 | 4.0771 / 4.0774 | 4.0712 / 4.0558 | 0.53% | 2.70 / 2.90 | -50.4 | 15.7 |
+
+(`signoff sim signoff/scuwa.toml model --corner tt,ss,ss_hot,ff` on commit 8e69ee6; the energies are the weaker edge's.) The side lobe ratio misses the stretch row's 16 dB at ff, where the trim lands on code 14 and the slots overlap least (signoff/pending).
+
+The model's energy is 4 to 20% under the transistors'. It leaves out the PA's own ground bond wires, the supply's droop and the gates' overshoot above VDD (up to 1.06 VDD, trim bench), and the finger law's worst error is 5.6% of the peak current at tt. These move the pulse's amplitude more than its spectrum, so the centre frequency agrees within 0.6%. τ is a straight line fitted over three codes about the trimmed one, so the model's ring is within a few percent of the transistors' far from that code (doc/ring_code.png: at ss, code 8 reads 265.6 MHz on the model against 244.6 MHz measured). The fits are committed as model/fit_CORNER.svh by `make fits` and used by `make spectrum`. One run of the bench takes 5.1 to 6.6 CPU minutes, most of it the ring search.
+
+## Frequency counter
+
+The counter's bench found a count carried over from an earlier measurement. When a measurement timed out because the ring had stopped, the ring domain never saw that measurement's epoch, and the next start flipped the one-bit epoch back to the ring domain's own value. A ring that then started inside the window added its edges to the old count (1819 read where 1284 edges came). Fix. A new count also starts when the ring domain sees the gate rise, and the epoch is a two-bit Gray count, so a ring that misses up to three measurements still sees a new one. The self-checking bench checks 26 cases around the model's TEST_OUT (codes 0 to 15, windows of 16 to 32768 cycles, 10 and 1 MHz clocks, a stopped ring, a ring that stops inside the window or starts late, repeated measurements without reset, and overflow), every count within 2 of the model's ring frequency and within 1 of the edges that the bench counts itself. The planted window_short fault fails 19 of them.
+
+## Counter flow
+
+benches/flow.py runs the stock OpenROAD flow on the counter for sky130hd, from read_slang synthesis through detailed routing, in the run's own folder. The flow repairs at two corners together, the ss library at -40 C and 1.6 V and the ff library at -40 C and 1.95 V. These cold views bind at both ends, because at this supply the ss cells are slower at -40 C than at 100 C, and the ff cells leave less hold slack at -40 C. The routed design is then timed with one corner loaded at a time, with its own extraction (maximum RC at the slow corner, minimum at the fast one) and a 5% early and late derate.
+
+clk is constrained at 50 MHz, for margin over the 10 MHz tester clock, and ring_div at 62.5 MHz, the divided output of a 1 GHz ring. The two clocks are asynchronous, since every crossing passes a two-flop synchroniser or carries a count held stable under the handshake. The other ports are timed against clk with 4 ns of external delay. After routing the worst setup slack is 4.15 ns at the slow corner and 12.70 ns at the fast one, the worst hold slack 0.26 ns and 0.11 ns, and detailed routing and the antenna check end with no violation (`signoff sim signoff/scuwa.toml flow` on commit 481147d). The counter takes 822 cells, 184 of them taps, and 7117 um2 of cells in a 14754 um2 core. A run takes about three CPU minutes. rst_n resets the clock domain directly, so its release must come with clk, as a tester's reset does.
+
+## Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/bank_via.patch | a missing via on a bank switch of the drawn delay block | LVS of signoff/delay_block.toml |
+| tests/faults/disable_clamp.patch | the slot stage's disable clamp driven by the enable of the wrong sense | rest_gate at every corner |
+| tests/faults/mim_length.patch | the series MIM typed 1.22 um long in place of 12.2 um | energy at every corner |
+| tests/faults/window_short.patch | the counter's window loaded one cycle short | counter_bench |
+
+The MIM fault moves the model's figures as well, since the model's capacitances are fitted from the PA block: with the patch the model bench at tt reads a centre frequency of 5.93 GHz and 0.035 pJ on the model, against 7.99 GHz and 0.062 pJ on the transistors (model_fc 25.7%). The model misses the transistors there, because a drain resonance near 8 GHz that the model's network leaves out takes over once the MIM no longer loads the drain.
+
 ## Bench CPU time
 
 Time of each bench in the clean CI run of commit 06b77cb (`.ci/run` on a fresh clone beside a copy of the shared files, with an empty HOME, on 8 cores; one ngspice thread a run, so a run's time from its first to its last file is its CPU time), summed over its runs:
