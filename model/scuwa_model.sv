@@ -3,20 +3,20 @@
 module scuwa_model #(
     // defaults are the fit at tt, model/fit_tt.svh
     // stage delay tau(code, vdd) = TAU0_PS + TAU1_PS code + KV_PS_V (vdd - 1.8)
-    parameter real TAU0_PS = 74.3,
-    parameter real TAU1_PS = 6.08,
-    parameter real KV_PS_V = -86.2,
+    parameter real TAU0_PS = 75.6,
+    parameter real TAU1_PS = 6.255,
+    parameter real KV_PS_V = -87.4,
     // closure path over one stage, so that the ring's half period is (10 + KC) tau
-    parameter real KC = 1.779,
+    parameter real KC = 1.767,
     // trigger pin to tap 1
-    parameter real LEAD_PS = 433.8,
+    parameter real LEAD_PS = 436.9,
 
     // finger gates: tap to gate delay at opening and closing, by trigger edge, and 10-90% edge
-    parameter real OPEN_RISE_PS = 311.5,
-    parameter real CLOSE_RISE_PS = 345.1,
-    parameter real OPEN_FALL_PS = 243.5,
-    parameter real CLOSE_FALL_PS = 279.8,
-    parameter real EDGE_PS = 44.0,
+    parameter real OPEN_RISE_PS = 311.8,
+    parameter real CLOSE_RISE_PS = 345.5,
+    parameter real OPEN_FALL_PS = 243.7,
+    parameter real CLOSE_FALL_PS = 280.4,
+    parameter real EDGE_PS = 44.1,
 
     // finger current kp (vg - vt)^alpha tanh(vd / vk)
     parameter real KP_A = 0.0099851,

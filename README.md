@@ -20,7 +20,7 @@ Every delay block, the lead-in and the closure get the same TUNE code; the width
 
 ## Results
 
-Figures from `signoff run signoff/scuwa.toml` and `signoff run signoff/delay_block.toml` of this commit (printed by `make test`), each at its worst corner. Every figure simulates the extracted delay block with the other blocks as netlists ("extracted chain"). Rows not yet met are listed with their figures and causes in signoff/pending. The model's rows come from the real-number model fitted at each corner, and the counter's from its Icarus benches and its routed layout. doc/datasheet.md gives every row at every corner.
+Figures from `signoff run signoff/scuwa.toml` and `signoff run signoff/delay_block.toml` in the clean CI run of commit 3a6dbfc (printed by `make test`), each at its worst corner. Every figure simulates the extracted delay block with the other blocks as netlists ("extracted chain"). Rows not yet met are listed with their figures and causes in signoff/pending. The model's rows come from the real-number model fitted at each corner, and the counter's from its Icarus benches and its routed layout. doc/datasheet.md gives every row at every corner.
 
 | Figure | Value | Limit | Bench, worst corner |
 |---|---|---|---|
@@ -49,9 +49,9 @@ Figures from `signoff run signoff/scuwa.toml` and `signoff run signoff/delay_blo
 | Stage delay at code 15, fast corner | 130.1 ps | at least 128.2 ps (own row) | delay_block, ff |
 | Largest step of codes 0 to 4 and 8 to 9 | 7.0% (missed) | at most 6% (own row) | delay_block, ss |
 | Supply sensitivity of the stage, worst code | 10.7% per 100 mV (missed) | at most 4% (own row) | delay_block, ss |
-| Model against the transistors, centre frequency at the trimmed code | 0.53% | at most 3% | model, ff |
-| Main-to-side-lobe ratio, model (stretch) | 15.7 dB (missed) | at least 16 dB | model, ff |
-| Peak PSD at 2 MHz pulse rate, model (stretch) | −50.4 dBm/MHz | at most −41.3 dBm/MHz | model, ff |
+| Model against the transistors, centre frequency at the trimmed code | 0.48% | at most 3% | model, ff |
+| Main-to-side-lobe ratio, model (stretch) | 14.7 dB (missed) | at least 16 dB | model, ff |
+| Peak PSD at 2 MHz pulse rate, model (stretch) | −50.6 dBm/MHz | at most −41.3 dBm/MHz | model, tt |
 | Counter's self-checking bench around the model, failed checks | 0 | 0 | counter |
 | Counter outputs unknown after reset, Icarus | 0 | 0 | counter |
 | Counter's worst setup / hold slack, routed, slow and fast corners with 5% derate | 4.15 / 0.11 ns | at least 0 | flow |

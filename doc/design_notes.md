@@ -226,24 +226,24 @@ The model bench fits the parameters at every corner from short runs at that corn
 
 | Corner | Trimmed code | Model fc, rising / falling (GHz) | Transistors (GHz) | model_fc | Model / transistor energy (pJ) | PSD at 2 MHz (dBm/MHz) | Side lobe (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 4.0775 / 4.0758 | 4.0853 / 4.0587 | 0.42% | 2.46 / 2.87 | -50.4 | 17.7 |
-| ss | 2 | 4.1984 / 4.1905 | 4.1914 / 4.1741 | 0.39% | 1.67 / 1.96 | -51.3 | 17.4 |
-| ss_hot | 3 | 4.0649 / 4.0769 | 4.0529 / 4.0583 | 0.46% | 1.24 / 1.29 | -52.2 | 17.6 |
-| ff | 14 | 4.0771 / 4.0774 | 4.0712 / 4.0558 | 0.53% | 2.70 / 2.90 | -50.4 | 15.7 |
+| tt | 8 | 4.0018 / 4.0000 | 4.0110 / 3.9852 | 0.37% | 2.36 / 2.74 | -50.6 | 17.1 |
+| ss | 2 | 4.1263 / 4.1184 | 4.1189 / 4.1024 | 0.39% | 1.69 / 2.02 | -51.2 | 18.1 |
+| ss_hot | 2 | 4.1479 / 4.1607 | 4.1417 / 4.1500 | 0.26% | 1.22 / 1.25 | -52.3 | 17.9 |
+| ff | 14 | 3.9995 / 3.9998 | 3.9957 / 3.9806 | 0.48% | 2.51 / 2.70 | -50.6 | 14.7 |
 
-(`signoff sim signoff/scuwa.toml model --corner tt,ss,ss_hot,ff` on commit 8e69ee6; the energies are the weaker edge's.) The side lobe ratio misses the stretch row's 16 dB at ff, where the trim lands on code 14 and the slots overlap least (signoff/pending).
+(The clean CI run of commit 3a6dbfc; the energies are the weaker edge's.) The side lobe ratio misses the stretch row's 16 dB at ff, where the trim lands on code 14 (signoff/pending).
 
-The model's energy is 4 to 20% under the transistors'. It leaves out the PA's own ground bond wires, the supply's droop and the gates' overshoot above VDD (up to 1.06 VDD, trim bench), and the finger law's worst error is 5.6% of the peak current at tt. These move the pulse's amplitude more than its spectrum, so the centre frequency agrees within 0.6%. τ is a straight line fitted over three codes about the trimmed one, so the model's ring is within a few percent of the transistors' far from that code (doc/ring_code.png: at ss, code 8 reads 265.6 MHz on the model against 244.6 MHz measured). The fits are committed as model/fit_CORNER.svh by `make fits` and used by `make spectrum`. One run of the bench takes 5.1 to 6.6 CPU minutes, most of it the ring search.
+The model's energy is 2 to 20% under the transistors'. It leaves out the PA's own ground bond wires, the supply's droop and the gates' overshoot above VDD (up to 1.06 VDD, trim bench), and the finger law's worst error is 5 to 6.4% of the peak current. These move the pulse's amplitude more than its spectrum, so the centre frequency agrees within 0.6%. τ is a straight line fitted over three codes about the trimmed one, so the model's ring is within a few percent of the transistors' far from that code (doc/ring_code.png: at ss, code 8 reads 260.0 MHz on the model against 239.1 MHz measured). The fits are committed as model/fit_CORNER.svh by `make fits` and used by `make spectrum`. One run of the bench takes 4.1 to 8.2 CPU minutes (clean CI run of commit 3a6dbfc), most of it the ring search.
 
 ## Frequency counter
 
-The counter's bench found a count carried over from an earlier measurement. When a measurement timed out because the ring had stopped, the ring domain never saw that measurement's epoch, and the next start flipped the one-bit epoch back to the ring domain's own value. A ring that then started inside the window added its edges to the old count (1819 read where 1284 edges came). Fix. A new count also starts when the ring domain sees the gate rise, and the epoch is a two-bit Gray count, so a ring that misses up to three measurements still sees a new one. The self-checking bench checks 26 cases around the model's TEST_OUT (codes 0 to 15, windows of 16 to 32768 cycles, 10 and 1 MHz clocks, a stopped ring, a ring that stops inside the window or starts late, repeated measurements without reset, and overflow), every count within 2 of the model's ring frequency and within 1 of the edges that the bench counts itself. The planted window_short fault fails 19 of them.
+The counter's bench found a count carried over from an earlier measurement. When a measurement timed out because the ring had stopped, the ring domain never saw that measurement's epoch, and the next start flipped the one-bit epoch back to the ring domain's own value. A ring that then started inside the window added its edges to the old count (1819 read where 1284 edges came). Fix. A new count also starts when the ring domain sees the gate rise, and the epoch is a two-bit Gray count, so a ring that misses up to three measurements still sees a new one. The self-checking bench checks 26 cases around the model's TEST_OUT (codes 0 to 15, windows of 16 to 32768 cycles, 10 and 1 MHz clocks, a stopped ring, a ring that stops inside the window or starts late, repeated measurements without reset, and overflow), every count within 2 of the model's ring frequency and within 1 of the edges that the bench counts itself. The planted window_short fault fails 19 of them with the model's present defaults.
 
 ## Counter flow
 
 benches/flow.py runs the stock OpenROAD flow on the counter for sky130hd, from read_slang synthesis through detailed routing, in the run's own folder. The flow repairs at two corners together, the ss library at -40 C and 1.6 V and the ff library at -40 C and 1.95 V. These cold views bind at both ends, because at this supply the ss cells are slower at -40 C than at 100 C, and the ff cells leave less hold slack at -40 C. The routed design is then timed with one corner loaded at a time, with its own extraction (maximum RC at the slow corner, minimum at the fast one) and a 5% early and late derate.
 
-clk is constrained at 50 MHz, for margin over the 10 MHz tester clock, and ring_div at 62.5 MHz, the divided output of a 1 GHz ring. The two clocks are asynchronous, since every crossing passes a two-flop synchroniser or carries a count held stable under the handshake. The other ports are timed against clk with 4 ns of external delay. After routing the worst setup slack is 4.15 ns at the slow corner and 12.70 ns at the fast one, the worst hold slack 0.26 ns and 0.11 ns, and detailed routing and the antenna check end with no violation (`signoff sim signoff/scuwa.toml flow` on commit 481147d). The counter takes 822 cells, 184 of them taps, and 7117 um2 of cells in a 14754 um2 core. A run takes about three CPU minutes. rst_n resets the clock domain directly, so its release must come with clk, as a tester's reset does.
+clk is constrained at 50 MHz, for margin over the 10 MHz tester clock, and ring_div at 62.5 MHz, the divided output of a 1 GHz ring. The two clocks are asynchronous, since every crossing passes a two-flop synchroniser or carries a count held stable under the handshake. The other ports are timed against clk with 4 ns of external delay. After routing the worst setup slack is 4.15 ns at the slow corner and 12.70 ns at the fast one, the worst hold slack 0.26 ns and 0.11 ns, and detailed routing and the antenna check end with no violation (the clean CI run of commit 3a6dbfc). The counter takes 822 cells, 184 of them taps, and 7117 um2 of cells in a 14754 um2 core. A run takes about three CPU minutes. rst_n resets the clock domain directly, so its release must come with clk, as a tester's reset does.
 
 ## Planted faults
 
@@ -254,22 +254,25 @@ clk is constrained at 50 MHz, for margin over the 10 MHz tester clock, and ring_
 | tests/faults/mim_length.patch | the series MIM typed 1.22 um long in place of 12.2 um | energy at every corner |
 | tests/faults/window_short.patch | the counter's window loaded one cycle short | counter_bench |
 
-The MIM fault moves the model's figures as well, since the model's capacitances are fitted from the PA block: with the patch the model bench at tt reads a centre frequency of 5.93 GHz and 0.035 pJ on the model, against 7.99 GHz and 0.062 pJ on the transistors (model_fc 25.7%). The model misses the transistors there, because a drain resonance near 8 GHz that the model's network leaves out takes over once the MIM no longer loads the drain.
+The MIM fault moves the model's figures as well, since the model's capacitances are fitted from the PA block: with the patch the model bench at tt (`signoff sim signoff/scuwa.toml model --corner tt` on a copy of commit 8e69ee6 with the patch applied) reads a centre frequency of 5.93 GHz and 0.035 pJ on the model, against 7.99 GHz and 0.062 pJ on the transistors (model_fc 25.7%). The model misses the transistors there, because a drain resonance near 8 GHz that the model's network leaves out takes over once the MIM no longer loads the drain.
 
 ## Bench CPU time
 
-Time of each bench in the clean CI run of commit 06b77cb (`.ci/run` on a fresh clone beside a copy of the shared files, with an empty HOME, on 8 cores; one ngspice thread a run, so a run's time from its first to its last file is its CPU time), summed over its runs:
+Time of each bench in the clean CI run of commit 3a6dbfc (`.ci/run` on a fresh clone beside a copy of the shared files, with an empty HOME, on 8 cores; one ngspice thread a run, so a run's time from its first to its last file is its CPU time), summed over its runs. The flow bench copies its design folder with the files' own times, so its time is taken from its first written file.
 
 | Bench | Runs | CPU | Architecture's budget a run |
 |---|---|---|---|
-| band | 4 | 32.7 min | 10 min |
-| trim | 4 | 24.6 min | 8 min |
-| tune | 20 (5 samples at 4 corners) | 14.4 min | 3 min |
-| testmode | 4 | 6.3 min | 2 min |
-| tx | 4 | 4.0 min | 2 min |
+| band | 4 | 26.7 min | 10 min |
+| model | 4 | 24.5 min | 9 min |
+| trim | 4 | 22.1 min | 8 min |
+| tune | 20 (5 samples at 4 corners) | 14.3 min | 3 min |
+| testmode | 4 | 5.6 min | 2 min |
 | delay_block | 4 | 3.7 min | none set |
-| power | 1 | 1.8 min | 2 min |
-| idle | 1 | 0.5 min | 1 min |
-| all benches | 42 | 88.0 min | |
+| flow | 1 | 3.2 min | 10 min |
+| tx | 4 | 3.0 min | 2 min |
+| power | 1 | 1.5 min | 2 min |
+| idle | 1 | 0.7 min | 1 min |
+| counter | 1 | 0.1 min | 1 min |
+| all benches | 48 | 105.4 min | |
 
-The whole `.ci/run` of that clone took 91.3 CPU minutes (user time from `/usr/bin/time -v`, with the package installs and the tests) and 13.0 minutes of wall time. The planted fault reruns tx at four corners (3.6 minutes), and signoff/delay_block.toml (DRC, LVS, extraction and the block's row) takes under a minute, so the analog sign-off stays near 92 of its 150 CPU minutes. The ring searches take most of trim and band; before their runs were cut into pieces that stop at the ninth divided crossing, a trim at tt took 8.6 minutes. With every drawn finger as its own transistor (24 a block) a ring simulation took twice the CPU of the same extraction with its fingers merged, so the block is drawn with two fingers a device (12 a block).
+The planted faults rerun their rows at every corner: disable_clamp (tx) 1.8 minutes, mim_length (trim) 12.0 minutes and window_short (counter) 0.2 minutes. signoff/delay_block.toml (DRC, LVS, extraction and the block's row) takes under a minute. The whole `.ci/run` of that clone took 130.2 CPU minutes (user and system time from `/usr/bin/time -v`, with the package installs and the tests) and 27.9 minutes of wall time, within the 200 CPU minutes that two cores allow in CI's 120 minutes. The analog benches with extraction take 77.6 CPU minutes of their 150, and the model, the counter and the flow 27.8 of their 50. The ring searches take most of trim, band and model; before their runs were cut into pieces that stop at the ninth divided crossing, a trim at tt took 8.6 minutes. With every drawn finger as its own transistor (24 a block) a ring simulation took twice the CPU of the same extraction with its fingers merged, so the block is drawn with two fingers a device (12 a block).
