@@ -6,7 +6,7 @@ import numpy as np
 
 import transmit
 from transmit import ROOT, RUN, VDD, SimulationError, pulse, trim, waveform
-from scuwa import MeasureError, model, spectrum
+from scuwa import model, spectrum
 
 CORNER = os.environ["SIGNOFF_CORNER"]
 
@@ -89,7 +89,7 @@ def chain_edges(code, supply):
     for edge, start, stop in (("rise", RISE_AT - 0.1e-9, FALL_AT), ("fall", FALL_AT, CHAIN_STOP)):
         trigger = model.edge_times(t, data["v(trig)"], half, start, stop)
         taps = [model.edge_times(t, data[tap], half, start, stop) for tap in TAPS]
-        gates = [model.pulse_edges(t, data[gate], half, start, stop) for gate in GATES]
+        gates = pulse.finger_pulses(t, [data[gate] for gate in GATES], half, start, stop)
         timing = model.chain_timing(trigger, taps, [g[0] for g in gates], [g[1] for g in gates])
 
         # gate edge from 10 to 90% of the supply, mean of the openings and closings
@@ -185,22 +185,6 @@ def compile_model():
         raise SimulationError("iverilog failed on the model, see iverilog.log")
 
 
-def train_pulses(data):
-    """(start, step, samples) of each pulse of a train run, by the pulse number that the bench writes."""
-    t = data["time"]
-    v = data["v(antenna)"]
-    number = data["pulse"]
-    pulses = []
-    for index in np.unique(number):
-        keep = number == index
-        times = t[keep]
-        steps = np.diff(times)
-        if times.size < 3 or np.ptp(steps) > 1e-3 * np.mean(steps):
-            raise MeasureError(f"pulse {int(index)} of the train is not on a uniform step")
-        pulses.append((float(times[0]), float(np.mean(steps)), v[keep]))
-    return pulses
-
-
 def main():
     # trimmed code from the transistor ring
     rings = transmit.ring_search("model_ring", trim.K_RATIO)
@@ -254,7 +238,7 @@ def main():
     print(f"ring_mhz = {rings[code] / 1e6:.5g}")
 
     # long train at 2 MHz
-    train = train_pulses(run_model("model_train", code, TRAIN_PULSES, 1e-9, 1.0 / TRAIN_PRR))
+    train = spectrum.train_records(run_model("model_train", code, TRAIN_PULSES, 1e-9, 1.0 / TRAIN_PRR), TRAIN_PULSES)
     f, psd = spectrum.train_psd(train, TRAIN_PRR)
     top = int(np.argmax(psd))
     print(f"# train of {TRAIN_PULSES} pulses at {TRAIN_PRR / 1e6:g} MHz: peak {psd[top]:.2f} dBm/MHz at {f[top] / 1e9:.3f} GHz")

@@ -23,6 +23,15 @@ def text(path):
     return path.read_text()
 
 
+def finish(figure, axis, xlabel, ylabel, label, out, legend_size, columns):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend(fontsize=legend_size, ncol=columns)
+    axis.set_title(label, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=80)
+
+
 def spectrum_plot(csv, out, label):
     rows = [line.split(",") for line in text(csv).splitlines() if line and line[0].isdigit()]
     if not rows:
@@ -33,12 +42,7 @@ def spectrum_plot(csv, out, label):
     axis.step(f / 1e9, mask, where="post", color="red", linewidth=0.8, label="indoor mask")
     axis.set_xlim(0, 10)
     axis.set_ylim(-100, -30)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("PSD (dBm/MHz)")
-    axis.legend(fontsize=7)
-    axis.set_title(label, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    finish(figure, axis, "frequency (GHz)", "PSD (dBm/MHz)", label, out, legend_size=7, columns=1)
 
 
 def band_plot(run, out, label):
@@ -62,12 +66,7 @@ def band_plot(run, out, label):
             axis.plot(supplies, highs, marker="o", markersize=3, color=line.get_color())
     axis.axhline(3.1, color="red", linewidth=0.6, linestyle="--")
     axis.axhline(5.0, color="red", linewidth=0.6, linestyle="--")
-    axis.set_xlabel("supply (V)")
-    axis.set_ylabel("-10 dB band edges (GHz)")
-    axis.legend(fontsize=6, ncol=2)
-    axis.set_title(label, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    finish(figure, axis, "supply (V)", "-10 dB band edges (GHz)", label, out, legend_size=6, columns=2)
 
 
 def ring_plot(run, out, label):
@@ -82,12 +81,7 @@ def ring_plot(run, out, label):
         measured = ring.search_rings(text(folder / "model_ring.log"))
         axis.plot(list(measured), [f / 1e6 for f in measured.values()], "o", markersize=4,
                   color=line.get_color(), label=f"{corner}, transistors")
-    axis.set_xlabel("TUNE code")
-    axis.set_ylabel("ring frequency (MHz)")
-    axis.legend(fontsize=6, ncol=2)
-    axis.set_title(label, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out, dpi=80)
+    finish(figure, axis, "TUNE code", "ring frequency (MHz)", label, out, legend_size=6, columns=2)
 
 
 def main():

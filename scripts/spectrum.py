@@ -24,18 +24,6 @@ def run_model(folder, fit, vdd, code, prr, pulses):
     return waveform.read(folder / "train.txt")
 
 
-def pulses_of(data):
-    t, v, number = data["time"], data["v(antenna)"], data["pulse"]
-    found = []
-    for index in np.unique(number):
-        keep = number == index
-        steps = np.diff(t[keep])
-        if steps.size < 2 or np.ptp(steps) > 1e-3 * np.mean(steps):
-            raise MeasureError(f"pulse {int(index)} is not on a uniform step")
-        found.append((float(t[keep][0]), float(np.mean(steps)), v[keep]))
-    return found
-
-
 def main():
     parser = argparse.ArgumentParser(description="spectrum of a long pulse train on the real-number model")
     parser.add_argument("--prr", type=float, required=True, help="pulse rate in Hz")
@@ -60,7 +48,7 @@ def main():
         if not 1.7 <= vdd <= 1.9:
             raise MeasureError(f"supply {vdd:g} V is outside 1.7 to 1.9 V")
         folder.mkdir(parents=True, exist_ok=True)
-        pulses = pulses_of(run_model(folder, fit, vdd, code, args.prr, args.pulses))
+        pulses = spectrum.train_records(run_model(folder, fit, vdd, code, args.prr, args.pulses), args.pulses)
         f, psd = spectrum.train_psd(pulses, args.prr)
         f_esd, esd = spectrum.mean_esd(pulses)
         msr = spectrum.side_lobe_db(f_esd, esd)

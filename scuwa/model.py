@@ -7,7 +7,7 @@ import scipy.optimize
 
 from scuwa import MeasureError
 from scuwa.ring import crossings
-from scuwa.waveform import finite, trace
+from scuwa.waveform import finite, numbers, trace
 
 # the model's parameters, in the order of its parameter file
 NAMES = ("TAU0_PS", "TAU1_PS", "KV_PS_V", "KC", "LEAD_PS",
@@ -28,17 +28,6 @@ def edge_times(t, v, threshold, start, stop):
     return found[0]
 
 
-def pulse_edges(t, v, threshold, start, stop):
-    """Opening and closing crossing of the one pulse above threshold inside start..stop."""
-    t, v = trace(t, v)
-    opens = [time for time in crossings(t, v, threshold, True, start) if time < stop]
-    closes = [time for time in crossings(t, v, threshold, False, start) if time < stop]
-    if len(opens) != 1 or len(closes) != 1 or closes[0] <= opens[0]:
-        raise MeasureError(f"{len(opens)} openings and {len(closes)} closings from {start:.6g} to {stop:.6g} s, "
-                           "expected one pulse")
-    return opens[0], closes[0]
-
-
 def transition_ps(t, v, low, high, start, stop):
     """Time from low to high crossing (or back) of the one edge inside start..stop, in ps."""
     first = edge_times(t, v, low, start, stop)
@@ -54,11 +43,11 @@ def chain_timing(trigger, taps, opens, closes):
     of a line through the taps, and each gate offset is the mean over the fingers of its
     crossing less the tap time that the line gives.
     """
-    taps = _numbers(taps, "tap times")
+    taps = numbers(taps, "tap times")
     if taps.size < 3:
         raise MeasureError(f"{taps.size} tap times, need three or more")
-    opens = _numbers(opens, "gate openings")
-    closes = _numbers(closes, "gate closings")
+    opens = numbers(opens, "gate openings")
+    closes = numbers(closes, "gate closings")
     if opens.size != closes.size or 2 * opens.size > taps.size:
         raise MeasureError(f"{opens.size} openings and {closes.size} closings for {taps.size} taps")
     trigger = finite(trigger, "trigger")
@@ -78,7 +67,7 @@ def tau_fit(runs):
     """tau0, tau1 and kv of tau = tau0 + tau1 code + kv (vdd - 1.8) from (code, vdd, tau) runs."""
     if len(runs) < 3:
         raise MeasureError(f"{len(runs)} runs, need three or more")
-    rows = _numbers(runs, "runs").reshape(len(runs), -1)
+    rows = numbers(runs, "runs").reshape(len(runs), -1)
     if rows.shape[1] != 3:
         raise MeasureError("each run is (code, vdd, tau)")
     codes, supplies, tau = rows.T
@@ -106,9 +95,9 @@ def finger_current(vg, vd, kp, vt, alpha, vk):
 
 def finger_fit(vg, vd, current):
     """kp, vt, alpha and vk of the finger law from a swept finger's drain current."""
-    vg = _numbers(vg, "gate voltages")
-    vd = _numbers(vd, "drain voltages")
-    current = _numbers(current, "currents")
+    vg = numbers(vg, "gate voltages")
+    vd = numbers(vd, "drain voltages")
+    current = numbers(current, "currents")
     if not vg.size == vd.size == current.size:
         raise MeasureError("gate, drain and current sweeps differ in length")
     top = float(np.max(current))
@@ -191,15 +180,3 @@ def _comment_number(line, number, kind):
         return kind(field)
     except ValueError as error:
         raise MeasureError(f"line {number}: {error}") from error
-
-
-def _numbers(values, name):
-    try:
-        values = np.array(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} are not numeric ({error})") from error
-    if values.size == 0:
-        raise MeasureError(f"no {name}")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError(f"{name} hold a value that is not finite")
-    return values.ravel() if values.ndim == 1 else values

@@ -7,7 +7,7 @@ import numpy as np
 import scipy.fft
 
 from scuwa import MeasureError
-from scuwa.waveform import finite, trace, window
+from scuwa.waveform import finite, numbers, trace, window
 
 # refuse transforms longer than this, which only a wrong window or df would ask for
 LONGEST_FFT = 1 << 24
@@ -206,15 +206,7 @@ def _load(r):
 
 
 def _values(values, name):
-    try:
-        values = np.array(values, dtype=float).ravel()
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} are not numeric ({error})") from error
-    if values.size == 0:
-        raise MeasureError(f"no {name}")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError(f"{name} hold a value that is not finite")
-    return values
+    return numbers(values, name).ravel()
 
 
 def _positive(values, name):

@@ -58,6 +58,24 @@ def check_train(prr, count):
     return prr, int(count)
 
 
+def train_records(data, count):
+    """(start, step, samples) of each pulse of a model train run, by the pulse number that its bench writes.
+
+    A run must give exactly count pulses, each on a uniform step.
+    """
+    t, v, number = data["time"], data["v(antenna)"], data["pulse"]
+    found = []
+    for index in np.unique(number):
+        keep = number == index
+        steps = np.diff(t[keep])
+        if steps.size < 2 or np.ptp(steps) > 1e-3 * np.mean(steps):
+            raise MeasureError(f"pulse {int(index)} of the train is not on a uniform step")
+        found.append((float(t[keep][0]), float(np.mean(steps)), v[keep]))
+    if len(found) != count:
+        raise MeasureError(f"the train holds {len(found)} pulses, {count} were sent")
+    return found
+
+
 def pulse_spectra(pulses, f_max, step_hz):
     """Each pulse's spectrum on one grid of step_hz or finer, referred to the pulse's own start.
 

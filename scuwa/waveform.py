@@ -127,6 +127,19 @@ def window(t, v, start=None, stop=None):
             np.concatenate(([ends[0]], v[inside], [ends[1]])))
 
 
+def numbers(values, name):
+    """values as a float array of any shape, refusing an empty, non-numeric or non-finite one."""
+    try:
+        values = np.array(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} are not numeric ({error})") from error
+    if values.size == 0:
+        raise MeasureError(f"no {name}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} hold a value that is not finite")
+    return values
+
+
 def finite(value, name):
     try:
         value = float(value)

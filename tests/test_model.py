@@ -35,16 +35,6 @@ def test_edge_times_refuses_none_or_two():
         model.edge_times(t, v, 0.5, 2e-9, 3e-9)
 
 
-def test_pulse_edges():
-    t, v = ramp_trace([1e-9, 1.2e-9], rising=True)
-    opening, closing = model.pulse_edges(t, v, 0.5, 0.5e-9, 2e-9)
-    assert opening == pytest.approx(1e-9, abs=1e-13)
-    assert closing == pytest.approx(1.2e-9, abs=1e-13)
-    t, v = ramp_trace([1e-9], rising=True)
-    with pytest.raises(MeasureError):
-        model.pulse_edges(t, v, 0.5, 0.5e-9, 2e-9)
-
-
 def test_transition():
     t, v = ramp_trace([1e-9], rising=True, edge=100e-12)
     assert model.transition_ps(t, v, 0.1, 0.9, 0.5e-9, 2e-9) == pytest.approx(80.0, abs=0.5)

@@ -97,3 +97,34 @@ def test_side_lobe_refuses():
 def test_mask():
     limits = spectrum.mask_dbm_mhz([0.5e9, 1.2e9, 1.8e9, 2.5e9, 4.1e9, 11e9])
     assert limits.tolist() == [-41.3, -75.3, -53.3, -51.3, -41.3, -51.3]
+
+
+# train records
+
+def train_data(count=4, step=STEP, jitter=False):
+    times, values, numbers = [], [], []
+    for k in range(count):
+        t = 1e-9 + k * 500e-9 + step * np.arange(1, 101)
+        if jitter and k == 2:
+            t[50:] += 0.3 * step
+        times.append(t)
+        values.append(np.sin(2 * np.pi * 4e9 * t))
+        numbers.append(np.full(t.size, k))
+    return {"time": np.concatenate(times), "v(antenna)": np.concatenate(values), "pulse": np.concatenate(numbers)}
+
+
+def test_train_records_known():
+    records = spectrum.train_records(train_data(), 4)
+    assert len(records) == 4
+    assert records[3][0] == pytest.approx(1e-9 + 1500e-9 + STEP)
+    assert records[0][1] == pytest.approx(STEP)
+    assert records[1][2].size == 100
+
+
+def test_train_records_refuses():
+    with pytest.raises(MeasureError):
+        spectrum.train_records(train_data(count=3), 4)
+    with pytest.raises(MeasureError):
+        spectrum.train_records(train_data(count=5), 4)
+    with pytest.raises(MeasureError):
+        spectrum.train_records(train_data(jitter=True), 4)

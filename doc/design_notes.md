@@ -237,7 +237,7 @@ The model's energy is 2 to 20% under the transistors'. It leaves out the PA's ow
 
 ## Frequency counter
 
-The counter's bench found a count carried over from an earlier measurement. When a measurement timed out because the ring had stopped, the ring domain never saw that measurement's epoch, and the next start flipped the one-bit epoch back to the ring domain's own value. A ring that then started inside the window added its edges to the old count (1819 read where 1284 edges came). Fix. A new count also starts when the ring domain sees the gate rise, and the epoch is a two-bit Gray count, so a ring that misses up to three measurements still sees a new one. The self-checking bench checks 26 cases around the model's TEST_OUT (codes 0 to 15, windows of 16 to 32768 cycles, 10 and 1 MHz clocks, a stopped ring, a ring that stops inside the window or starts late, repeated measurements without reset, and overflow), every count within 2 of the model's ring frequency and within 1 of the edges that the bench counts itself. The planted window_short fault fails 19 of them with the model's present defaults.
+The counter's bench found a count carried over from an earlier measurement. When a measurement timed out because the ring had stopped, the ring domain never saw that measurement's epoch, and the next start flipped the one-bit epoch back to the ring domain's own value. A ring that then started inside the window added its edges to the old count (1819 read where 1284 edges came, counter bench on the counter of commit adfc061). Fix. A new count also starts when the ring domain sees the gate rise, and the epoch is a two-bit Gray count, so a ring that misses up to three measurements still sees a new one. The self-checking bench checks 26 cases around the model's TEST_OUT (codes 0 to 15, windows of 16 to 32768 cycles, 10 and 1 MHz clocks, a stopped ring, a ring that stops inside the window or starts late, repeated measurements without reset, and overflow), every count within 2 of the model's ring frequency and within 1 of the edges that the bench counts itself. The planted window_short fault fails 19 of them with the model's present defaults (fault run of the clean CI run of commit e648bf7).
 
 ## Counter flow
 
