@@ -46,10 +46,12 @@ fits:
 	for corner in tt ss ss_hot ff; do cp build/signoff/scuwa/spec/model/$$corner/fit.svh model/fit_$$corner.svh || exit 1; done
 
 # tables and plots of doc/datasheet.md from the last sign-off run, which NAME names; run make fits first
-datasheet: $(PYTHON) spectrum
+# the spectrum plot is titled for 2 MHz at tt, so it is made there whatever PRR and CORNER say
+datasheet: $(PYTHON)
 	test -n "$(NAME)" || { echo "make datasheet needs NAME, the sign-off run's name"; exit 1; }
+	$(PYTHON) scripts/spectrum.py --prr 2e6 --pulses $(PULSES) --corner tt
 	$(PYTHON) scripts/datasheet_tables.py --name "$(NAME)"
-	$(PYTHON) scripts/plot_datasheet.py --name "$(NAME)" --spectrum build/spectrum/spectrum_$(CORNER).csv
+	$(PYTHON) scripts/plot_datasheet.py --name "$(NAME)" --spectrum build/spectrum/spectrum_tt.csv
 
 tables: $(PYTHON)
 	$(PYTHON) scripts/tables.py -j $(JOBS)

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import bench
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = Path(os.environ["SIGNOFF_DIR"])
 
@@ -106,8 +108,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, OSError) as error:
-        print(f"counter: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "counter", (BenchError, OSError))

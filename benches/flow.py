@@ -3,8 +3,9 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
+
+import bench
 
 DESIGN = "freq_counter"
 PLATFORM = "sky130hd"
@@ -184,8 +185,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (FlowError, OSError) as error:
-        print(f"flow: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, "flow", (FlowError, OSError))

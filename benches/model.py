@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 
 import numpy as np
 
@@ -163,28 +162,6 @@ def pa_fit(out):
     return values
 
 
-# the model in icarus
-
-def run_model(name, code, pulses, first, period):
-    result = RUN / f"{name}.txt"
-    done = subprocess.run(["vvp", "-n", "model.vvp", f"+vdd={VDD}", f"+code={code}", f"+pulses={pulses}",
-                           f"+first_ps={first * 1e12:g}", f"+period_ps={period * 1e12:g}", f"+out={result.name}"],
-                          cwd=RUN, capture_output=True, text=True)
-    (RUN / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or "pulses done" not in done.stdout:
-        raise SimulationError(f"the model failed on {name}, see {name}.log")
-    return waveform.read(result)
-
-
-def compile_model():
-    done = subprocess.run(["iverilog", "-g2012", "-I", str(RUN), "-o", "model.vvp",
-                           str(ROOT / "model/scuwa_model.sv"), str(ROOT / "model/model_tb.sv")],
-                          cwd=RUN, capture_output=True, text=True)
-    (RUN / "iverilog.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SimulationError("iverilog failed on the model, see iverilog.log")
-
-
 def main():
     # trimmed code from the transistor ring
     rings = transmit.ring_search("model_ring", trim.K_RATIO)
@@ -217,8 +194,8 @@ def main():
 
     # the transistors and the model at the trimmed code, both edges
     pulses = transmit.transmit("model_tx", code)
-    compile_model()
-    data = run_model("model_pair", code, 2, transmit.WINDOWS[0][0], transmit.WINDOWS[1][0] - transmit.WINDOWS[0][0])
+    data = model.simulate(RUN, "model_pair", VDD, code, 2, transmit.WINDOWS[0][0],
+                          transmit.WINDOWS[1][0] - transmit.WINDOWS[0][0])
 
     # the model rests at zero outside its integrations, which end once the match has settled
     end = max(transmit.WINDOWS[1][1], data["time"][-1] + 1e-12)
@@ -238,7 +215,8 @@ def main():
     print(f"ring_mhz = {rings[code] / 1e6:.5g}")
 
     # long train at 2 MHz
-    train = spectrum.train_records(run_model("model_train", code, TRAIN_PULSES, 1e-9, 1.0 / TRAIN_PRR), TRAIN_PULSES)
+    train = spectrum.train_records(model.simulate(RUN, "model_train", VDD, code, TRAIN_PULSES, 1e-9, 1.0 / TRAIN_PRR),
+                                   TRAIN_PULSES)
     f, psd = spectrum.train_psd(train, TRAIN_PRR)
     top = int(np.argmax(psd))
     print(f"# train of {TRAIN_PULSES} pulses at {TRAIN_PRR / 1e6:g} MHz: peak {psd[top]:.2f} dBm/MHz at {f[top] / 1e9:.3f} GHz")

@@ -9,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from scuwa import MeasureError, pulse, ring, trim, waveform  # noqa: E402
+import bench  # noqa: E402
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 VDD = float(os.environ["SIGNOFF_VDD"])
@@ -30,11 +31,7 @@ class SimulationError(RuntimeError):
 
 def run(main, name):
     """Runs a bench's main and exits non-zero with the reason when a simulation or a measure fails."""
-    try:
-        main()
-    except (MeasureError, SimulationError) as error:
-        print(f"{name}: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run(main, name, (MeasureError, SimulationError))
 
 
 def deck(title, params, body, temp=None):

@@ -65,7 +65,7 @@ def results(run):
         if name in ("msr", "psd"):
             source += ", stretch"
         found = measured.get(name, {})
-        if not found and not row.get("stretch"):
+        if not found:
             raise TableError(f"row {name} has no value in the run")
         lines.append(f"| {name} | " + " | ".join(cell(found.get(corner, []), row) for corner in CORNERS)
                      + f" | {limit(row)} | {row.get('unit', '')} | {source} |")

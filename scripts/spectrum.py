@@ -1,6 +1,5 @@
 import argparse
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,20 +7,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from scuwa import MeasureError, model, spectrum, waveform  # noqa: E402
-
-
-def run_model(folder, fit, vdd, code, prr, pulses):
-    shutil.copyfile(fit, folder / "fit.svh")
-    steps = [["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "model.vvp"),
-              str(ROOT / "model/scuwa_model.sv"), str(ROOT / "model/model_tb.sv")],
-             ["vvp", "-n", str(folder / "model.vvp"), f"+vdd={vdd}", f"+code={code}", f"+pulses={pulses}",
-              "+first_ps=1000", f"+period_ps={1e12 / prr:.6f}", "+out=train.txt"]]
-    for step in steps:
-        done = subprocess.run(step, cwd=folder, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise MeasureError(f"{Path(step[0]).name} failed:\n{done.stdout}{done.stderr}")
-    return waveform.read(folder / "train.txt")
+from scuwa import MeasureError, model, spectrum  # noqa: E402
 
 
 def main():
@@ -48,7 +34,9 @@ def main():
         if not 1.7 <= vdd <= 1.9:
             raise MeasureError(f"supply {vdd:g} V is outside 1.7 to 1.9 V")
         folder.mkdir(parents=True, exist_ok=True)
-        pulses = spectrum.train_records(run_model(folder, fit, vdd, code, args.prr, args.pulses), args.pulses)
+        shutil.copyfile(fit, folder / "fit.svh")
+        train = model.simulate(folder, "train", vdd, code, args.pulses, 1e-9, 1.0 / args.prr)
+        pulses = spectrum.train_records(train, args.pulses)
         f, psd = spectrum.train_psd(pulses, args.prr)
         f_esd, esd = spectrum.mean_esd(pulses)
         msr = spectrum.side_lobe_db(f_esd, esd)

@@ -1,13 +1,15 @@
 """Parameters of the real-number model from block runs, and the file that carries them."""
 
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import scipy.optimize
 
 from scuwa import MeasureError
 from scuwa.ring import crossings
-from scuwa.waveform import finite, numbers, trace
+from scuwa.waveform import finite, numbers, read, trace
 
 # the model's parameters, in the order of its parameter file
 NAMES = ("TAU0_PS", "TAU1_PS", "KV_PS_V", "KC", "LEAD_PS",
@@ -16,6 +18,8 @@ NAMES = ("TAU0_PS", "TAU1_PS", "KV_PS_V", "KC", "LEAD_PS",
 
 # pads of the board model, at the drain and at the output
 PAD_F = 50e-15
+
+SOURCES = [Path(__file__).resolve().parent.parent / "model" / name for name in ("scuwa_model.sv", "model_tb.sv")]
 
 
 def edge_times(t, v, threshold, start, stop):
@@ -180,3 +184,24 @@ def _comment_number(line, number, kind):
         return kind(field)
     except ValueError as error:
         raise MeasureError(f"line {number}: {error}") from error
+
+
+def simulate(folder, name, vdd, code, pulses, first, period):
+    """The model's antenna over a run of pulses in Icarus, from folder/fit.svh.
+
+    Edges alternate from a rising one at first seconds, period seconds apart. The run's
+    output stays in folder as NAME.txt and NAME.log.
+    """
+    folder = Path(folder)
+    steps = [("iverilog", ["iverilog", "-g2012", "-I", str(folder), "-o", "model.vvp"] + [str(path) for path in SOURCES]),
+             (name, ["vvp", "-n", "model.vvp", f"+vdd={finite(vdd, 'vdd'):g}", f"+code={int(code)}",
+                     f"+pulses={int(pulses)}", f"+first_ps={1e12 * finite(first, 'first'):.6f}",
+                     f"+period_ps={1e12 * finite(period, 'period'):.6f}", f"+out={name}.txt"])]
+    for log, command in steps:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        (folder / f"{log}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise MeasureError(f"{command[0]} failed on the model, see {folder / log}.log")
+    if "pulses done" not in done.stdout:
+        raise MeasureError(f"the model's run {name} did not finish its pulses, see {folder / name}.log")
+    return read(folder / f"{name}.txt")

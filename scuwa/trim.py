@@ -34,7 +34,7 @@ HIGHEST_CODE = 15
 TIE_GHZ = 1e-9
 
 # fewest counts at a code that a trim takes: one count is then at most 0.33% of the ring
-# frequency, a ninth of the 3% trim budget (design review, case 18: 40 counts make one 2.5%)
+# frequency, a ninth of the 3% trim budget (design review, case 23: 40 counts make one 2.5%)
 MIN_COUNT = 300
 
 

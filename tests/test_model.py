@@ -165,3 +165,19 @@ def test_parameter_file_refuses():
         model.read_parameter_file("\n".join(line for line in text.splitlines() if "supply" not in line))
     with pytest.raises(MeasureError):
         model.read_parameter_file(text.replace("trimmed code 2", "trimmed code two"))
+
+
+# the model in icarus
+
+def test_simulate_two_pulses(tmp_path):
+    (tmp_path / "fit.svh").write_text((model.SOURCES[0].parent / "fit_tt.svh").read_text())
+    data = model.simulate(tmp_path, "pair", 1.8, 8, 2, 2e-9, 10e-9)
+    assert set(np.unique(data["pulse"])) == {0, 1}
+    assert np.max(np.abs(data["v(antenna)"])) > 0.1
+    first = data["time"][data["pulse"] == 0]
+    assert 2e-9 < first[0] < 3e-9 and first[-1] < 12e-9
+
+
+def test_simulate_refuses_missing_fit(tmp_path):
+    with pytest.raises(MeasureError, match="iverilog"):
+        model.simulate(tmp_path, "pair", 1.8, 8, 2, 2e-9, 10e-9)

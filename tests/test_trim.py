@@ -183,7 +183,7 @@ def test_read_counts_rejects(tmp_path, text):
         read_counts(counts_file(tmp_path, text))
 
 
-# too few counts to trim on (design review, case 18)
+# too few counts to trim on (design review, case 23)
 
 def test_read_counts_refuses_40_counts():
     with pytest.raises(MeasureError) as caught:

@@ -80,7 +80,7 @@ Every figure below comes from the sign-off run named in the table's first line, 
 | band_port_step | 102.4 | 102.4 | 102.7 | 102.3 | at least 100 | mV | transistors, extracted delay block |
 <!-- end of results -->
 
-Three rows of the specification are missed and stand in signoff/pending with their causes: the band's lower edge at tt (3.059 GHz at -20 C and 1.7 V against 3.1 GHz), the delay block's supply sensitivity (10.7% per 100 mV at ss against 4%) and its largest code step (7.0% at ss against 6%). The stretch row on the side lobes misses at ff (14.7 dB against 16 dB).
+One row of the specification is missed, the band's lower edge at tt (3.059 GHz at -20 C and 1.7 V against 3.1 GHz), and two of the project's own rows on the delay block, its supply sensitivity (10.7% per 100 mV at ss against 4%) and its largest code step (7.0% at ss against 6%). All three stand in signoff/pending with their causes. The stretch row on the side lobes misses at ff (14.7 dB against 16 dB).
 
 ![-10 dB band edges against the supply, at the code trimmed at 27 C and 1.8 V](band_supply.png)
 

@@ -24,7 +24,7 @@ Attempt 1 (hvt inverter PMOS, wn 4 um, wp 32 um, 670 ohm, 1 × 1 um bank units, 
 | ss_hot | 109.5 | 159.4 | 203.8 | 6.6 / 7.0 / 7.1 | 5.1 | −6.1 |
 | ff | 74.7 | 98.0 | 118.6 | 5.7 / 5.8 / 5.8 | 3.9 | 6.0 |
 
-Against the budgets, attempt 1 meets code 0 at the slow corners (108 and 110 ps against 120.5) and the 6% step (5.9% at ss, the largest). It misses the sensitivity at every corner, by 1.7 to 4.9 points (7.1% at tt's code 8, 8.0% at ss near its trimmed code 1, 5.8% at ff near code 15), and code 15 at ff by 9.6 ps (118.6 against 128.2 ps, about 4.2 GHz against 3.90). The first cut missed the sensitivity by less (5.3% at tt, 7.2% at ss) but leaked 20 µW at idle. Attempt 1 also cannot be drawn: its resistor is 1 um wide with 0.9 squares of body, and its units are under the kit's 2 um minimum (Design review, case 16).
+Against the budgets, attempt 1 meets code 0 at the slow corners (108 and 110 ps against 120.5) and the 6% step (5.9% at ss, the largest). It misses the sensitivity at every corner, by 1.7 to 4.9 points (7.1% at tt's code 8, 8.0% at ss near its trimmed code 1, 5.8% at ff near code 15), and code 15 at ff by 9.6 ps (118.6 against 128.2 ps, about 4.2 GHz against 3.90). The first cut missed the sensitivity by less (5.3% at tt, 7.2% at ss) but leaked 20 µW at idle. Attempt 1 also cannot be drawn: its resistor is 1 um wide with 0.9 squares of body, and its units are under the kit's 2 um minimum (Design review, case 21).
 
 Cause. The stage's gate share is about a third of τ. With an RC-shaped input the inverter switches when its input passes its threshold, which is set by the absolute thresholds and not by a fixed fraction of VDD, and its on-resistance adds to the stage resistor. Both move with the overdrive. The hvt PMOS that the idle budget needs has the smaller overdrive, so attempt 1 is worse, most of all at ss and −20 C. Exploratory runs at τ near 500 ps with ideal R and C gave 7.4%, 4.3% and 2.9% per 100 mV for inverter widths of 1, 4 and 8 um, and a run with kit parts at τ = 287 ps gave 2.75%. The sensitivity follows the ratio of the gate's intrinsic delay to τ, and at 122 ps that ratio is too large with this inverter.
 
